@@ -1,0 +1,39 @@
+CORNER ?= tt_1v80_27
+VIEW ?= sch
+SAMPLES ?=
+CODE ?= 0..15
+BENCHES ?= ac noise thd wakeup pd power notch system
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all cosim test check tb sweep signoff clean
+
+all: cosim
+
+# ENCODER FOR NGSPICE
+cosim: build/cosim/enc6.vvp
+
+build/cosim/enc6.vvp: rtl/enc6.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ $<
+
+# MEASUREMENT TESTS
+test:
+	tclsh tests/all.tcl
+
+# BENCHES AT ONE CORNER
+tb: cosim
+	tclsh scripts/tb.tcl $(CORNER) $(VIEW) "$(SAMPLES)" $(BENCHES)
+
+# F0 AND Q AGAINST CODE
+sweep:
+	tclsh scripts/sweep.tcl $(CODE) $(CORNER)
+
+# SIGN-OFF, EVERY CONFIGURATION
+signoff: cosim
+	for config in $(filter-out $(LOCKED),$(CONFIGS)); do signoff run $$config || exit 1; done
+
+check: test signoff
+
+clean:
+	rm -rf build

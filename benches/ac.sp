@@ -1,0 +1,42 @@
+Metquad band-pass response at codes 0, 8 and 15, and a code-15 kick
+.include ../cells/metquad.spice
+.include rig.spice
+
+vsense sense_drive 0 dc 0.9 ac 1 pulse(0.9 0.92 5n 100p 100p 1 2)
+rsense sense_drive vsense 50
+vpd pd 0 0
+
+xdut vsense code3 code2 code1 code0 iref pd hp bp lp notch vdda 0 metquad
+xloadhp hp mid 0 adc_load
+xloadbp bp mid 0 adc_load
+xloadlp lp mid 0 adc_load
+xloadnotch notch mid 0 adc_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+foreach code 0 8 15
+  alterparam code = $code
+  reset
+  ac dec 50 1meg 2g
+  let bp = mag(v(bp)-v(mid))
+  wrdata ac_code$code.txt bp
+end
+
+* the kick window is set from f0 at code 15, the last sweep
+let slope = deriv(bp)
+meas ac f0 when slope=0 fall=1
+let early = 5e-9 + 2/f0
+let late = early + 6/f0
+let width = 1.5/f0
+echo "early $&early" > kick_code15.setup
+echo "late $&late" >> kick_code15.setup
+echo "width $&width" >> kick_code15.setup
+let stop = late + width + 1e-9
+let step = 0.05/f0
+tran $&step $&stop
+let bp = v(bp)-v(mid)
+wrdata kick_code15.txt bp
+.endc
+.end
