@@ -2,7 +2,7 @@ CORNER ?= tt_1v80_27
 VIEW ?= sch
 SAMPLES ?=
 CODE ?= 0..15
-BENCHES ?= ac noise thd wakeup pd power notch system
+BENCHES ?= ac noise thd wakeup pd power notch vret system
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 

@@ -2,7 +2,7 @@ Metquad band-pass response at codes 0, 8 and 15, and a code-15 kick
 .include ../cells/metquad.spice
 .include rig.spice
 
-vsense sense_drive 0 dc 0.9 ac 1 pulse(0.9 0.92 5n 100p 100p 1 2)
+vsense sense_drive 0 dc 0.9 ac 1 pulse(0.9 0.92 5n 100p 100p 1n 1)
 rsense sense_drive vsense 50
 vpd pd 0 0
 
@@ -19,17 +19,62 @@ set wr_vecnames
 foreach code 0 8 15
   alterparam code = $code
   reset
+
+  * smallest Vds - Vdsat over the conveyor stacks, diodes left out
+  op
+  let margin = 1
+  foreach conv xconv1 xconv2 xconv3
+    foreach dev xmp1 xm2 xm4 xmpa xmpb2 xmpc
+      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+      if m < margin
+        let margin = m
+        set tightest = {$conv}.{$dev}
+      end
+    end
+    foreach dev xmpdc xmpac xmpbc xmpcc
+      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
+      if m < margin
+        let margin = m
+        set tightest = {$conv}.{$dev}
+      end
+    end
+    foreach dev xmndc xmnac xmnbc xmncc
+      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+      if m < margin
+        let margin = m
+        set tightest = {$conv}.{$dev}
+      end
+    end
+    foreach dev xmn2 xm3 xmna xmnb2 xmnc
+      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+      if m < margin
+        let margin = m
+        set tightest = {$conv}.{$dev}
+      end
+    end
+  end
+  let vds_margin_code{$code}_mv = margin*1000
+  print vds_margin_code{$code}_mv
+  echo "tightest device at code $code: $tightest"
+
   ac dec 50 1meg 2g
   let bp = mag(v(bp)-v(mid))
-  wrdata ac_code$code.txt bp
+  wrdata ac_code{$code}.txt bp
 end
 
-* the kick window is set from f0 at code 15, the last sweep
+* The kick is a pulse a quarter period wide, so no step settles under the ringing. The
+* windows are two periods apart, where a Q of 1 still leaves a swing well above the
+* simulator's tolerance.
 let slope = deriv(bp)
-meas ac f0 when slope=0 fall=1
-let early = 5e-9 + 2/f0
-let late = early + 6/f0
-let width = 1.5/f0
+let level = 0.98*vecmax(bp)
+meas ac flank when bp=$&level rise=1
+let below = flank/1.25
+meas ac f0 when slope=0 fall=1 from=$&below
+let kick = 0.25/f0
+alter @vsense[pulse] = [ 0.9 0.92 5n 100p 100p $&kick 1 ]
+let early = 5e-9 + kick + 1/f0
+let late = early + 2/f0
+let width = 1.2/f0
 echo "early $&early" > kick_code15.setup
 echo "late $&late" >> kick_code15.setup
 echo "width $&width" >> kick_code15.setup

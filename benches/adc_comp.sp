@@ -37,7 +37,7 @@ cqboff qboff 0 5f
 
 .options num_threads=1
 .control
-save clk qlsblow qlsbmid qfulllow qfullmid qoff rinp rinn ramp_drive ref_drive
+save vdda clk qlsblow qlsbmid qfulllow qfullmid qoff rinp rinn ramp_drive ref_drive
 tran 10p 1300n
 let half = v(vdda)[0]/2
 

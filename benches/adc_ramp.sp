@@ -15,8 +15,9 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 * INPUT
-* The filter drives a current into in. The ramp spans +-220 uA and lasts 500 clock periods.
-iin 0 in pwl(0 -220u 60n -220u {60n + ramp} 220u)
+* The filter drives a current into in. The ramp spans +-250 uA over 200 clock periods, so
+* every code is sampled two or three times even with the span at its widest corner.
+iin 0 in pwl(0 -250u 60n -250u {60n + ramp} 250u)
 rsource in 0 100k
 csource in 0 20f
 
@@ -33,17 +34,39 @@ aenc [clkd rstd thd62 thd61 thd60 thd59 thd58 thd57 thd56 thd55 thd54 thd53 thd5
 aout [dd0 dd1 dd2 dd3 dd4 dd5] [d0 d1 d2 d3 d4 d5] toana
 bcode code 0 v=(v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5))/v(vccd)
 
-.param ramp=400n
+.param ramp=800n
 .options num_threads=1
 
 .control
 save v(in) v(xadc.mid) v(code) i(vadc)
+
 * samples fall half a period after the register updates
-tran 4n 460n 63.05n
-meas tran i_adc_avg avg i(vadc) from=63.05n to=460n
+tran 4n 860n 63.05n
+meas tran i_adc_avg avg i(vadc) from=63.05n to=860n
 let i_adc_ma = -i_adc_avg*1e3
 print i_adc_ma
 linearize v(code) v(in) v(xadc.mid)
-print v(code) v(in) v(xadc.mid) > codes.txt
+let span = v(in) - v(xadc.mid)
+wrdata codes.txt v(code) span
+
+* CODE CHECKS
+let codes = v(code)
+let count = length(codes)
+let seen = vector(64)*0
+let backward = 0
+let previous = 0
+let index = 0
+while index < count
+  let value = floor(codes[index] + 0.5)
+  let seen[value] = 1
+  if value < previous
+    let backward = backward + 1
+  end
+  let previous = value
+  let index = index + 1
+end
+let missing_codes = 64 - 64*mean(seen)
+let backward_steps = backward
+print missing_codes backward_steps
 .endc
 .end

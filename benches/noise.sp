@@ -16,12 +16,17 @@ xloadnotch notch mid 0 adc_load
 ac dec 50 1meg 2g
 let bp = mag(v(bp)-v(mid))
 let slope = deriv(bp)
-meas ac f0 when slope=0 fall=1
+* the highest peak, not a bump left by the input high-pass
+let level = 0.98*vecmax(bp)
+meas ac flank when bp=$&level rise=1
+let below = flank/1.25
+meas ac f0 when slope=0 fall=1 from=$&below
 let f0_used_mhz = f0/1e6
 print f0_used_mhz
 
 noise v(bp,mid) vsense lin 1 $&f0 $&f0
-let vn_f0_code8_nv = inoise_spectrum[0]*1e9
+setplot noise1
+let vn_f0_code8_nv = inoise_spectrum*1e9
 print vn_f0_code8_nv
 .endc
 .end

@@ -15,10 +15,9 @@ xloadbp bp mid 0 adc_load
 xloadlp lp mid 0 adc_load
 xloadnotch notch mid 0 adc_load
 
-.tran 1n 3u 0 2n
-.meas tran supply_current avg i(vsupply) from=2.5u to=3u
 .control
-run
+tran 1n 3u 0 2n
+meas tran supply_current avg i(vsupply) from=2.5u to=3u
 let i_pd_ua = -supply_current*1e6
 print i_pd_ua
 .endc

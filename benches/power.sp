@@ -13,11 +13,10 @@ xloadbp bp mid 0 adc_load
 xloadlp lp mid 0 adc_load
 xloadnotch notch mid 0 adc_load
 
-.tran 0.1n 300n 0 0.2n
-.meas tran supply_current avg i(vdda) from=100n to=300n
-.meas tran supply_volts avg v(vdda) from=100n to=300n
 .control
-run
+tran 0.1n 300n 0 0.2n
+meas tran supply_current avg i(vdda) from=100n to=300n
+meas tran supply_volts avg v(vdda) from=100n to=300n
 let p_code15_mw = -supply_current*supply_volts*1e3
 print p_code15_mw
 .endc

@@ -19,7 +19,11 @@ set wr_vecnames
 ac dec 50 1meg 2g
 let bp = mag(v(bp)-v(mid))
 let slope = deriv(bp)
-meas ac f0 when slope=0 fall=1
+* the highest peak, not a bump left by the input high-pass
+let level = 0.98*vecmax(bp)
+meas ac flank when bp=$&level rise=1
+let below = flank/1.25
+meas ac f0 when slope=0 fall=1 from=$&below
 let f0_used_mhz = f0/1e6
 print f0_used_mhz
 
@@ -32,10 +36,21 @@ echo "start $&start" > thd.setup
 echo "step $&step" >> thd.setup
 echo "count 512" >> thd.setup
 echo "bin 31" >> thd.setup
+* x3 carries Q times the band-pass current; its peak is read against I03
+let i03 = @m.xdut.xcore.xconv3.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+set bias03 = $&i03
+set window_start = $&start
+set window_stop = $&stop
+save v(bp) v(mid) @m.xdut.xcore.xconv3.xm3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xcore.xconv3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
 alter @vsense[sin] = [ 0.9 0.02 $&f0 ]
 let maxstep = step/2
 tran $&step $&stop 0 $&maxstep
 let bp = v(bp)-v(mid)
 wrdata thd.txt bp
+let ix3 = @m.xdut.xcore.xconv3.xm3.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xcore.xconv3.xm4.msky130_fd_pr__pfet_01v8_lvt[id]
+meas tran ix3_high max ix3 from=$window_start to=$window_stop
+meas tran ix3_low min ix3 from=$window_start to=$window_stop
+let x3_peak_over_i03 = (ix3_high - ix3_low)/2/$bias03
+print x3_peak_over_i03
 .endc
 .end

@@ -29,33 +29,39 @@ reset
 ac dec 50 1meg 2g
 let bp = mag(v(bp)-v(mid))
 let slope = deriv(bp)
-meas ac f0 when slope=0 fall=1
+* the highest peak, not a bump left by the input high-pass
+let level = 0.98*vecmax(bp)
+meas ac flank when bp=$&level rise=1
+let below = flank/1.25
+meas ac f0 when slope=0 fall=1 from=$&below
 let f0_used_mhz = f0/1e6
 print f0_used_mhz
 let step = 0.02/f0
+set tone = $&f0
+set tstep = $&step
 
 * pd falls at 1.5 us after a 0.2 us supply ramp
 alterparam ramp = 1
 alterparam active = 0
 alterparam release = 1.5u
 reset
-alter @vsense[sin] = [ 0.9 0.02 $&f0 ]
-tran $&step 2.1u 1.3u $&step
+alter @vsense[sin] = [ 0.9 0.02 $tone ]
+tran $tstep 2.1u 1.3u $tstep
 let bp = v(bp)-v(mid)
 wrdata wake_ramp.txt bp
 echo "release 1.5e-6" > wake_ramp.setup
-echo "f0 $&f0" >> wake_ramp.setup
+echo "f0 $tone" >> wake_ramp.setup
 
 * pd falls at 0.1 us from the power-down operating point
 alterparam ramp = 0
 alterparam active = 0
 alterparam release = 0.1u
 reset
-alter @vsense[sin] = [ 0.9 0.02 $&f0 ]
-tran $&step 0.7u 0 $&step
+alter @vsense[sin] = [ 0.9 0.02 $tone ]
+tran $tstep 0.7u 0 $tstep
 let bp = v(bp)-v(mid)
 wrdata wake_settled.txt bp
 echo "release 1e-7" > wake_settled.setup
-echo "f0 $&f0" >> wake_settled.setup
+echo "f0 $tone" >> wake_settled.setup
 .endc
 .end

@@ -4,38 +4,38 @@
 * Native devices keep the tail above vssa at the lowest input level (0.6 V at ss, 0 C). The
 * pair is biased all the time, so its large gate area sees no channel-charge kick from the latch.
 xpreinp prem inp pretail vssa sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=6 as=11.6 ad=8.7 ps=82.3 pd=61.7 $ area for 1.6 mV pair sigma
-xpreinn prep inn pretail vssa sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=6 as=11.6 ad=8.7 ps=82.3 pd=61.7
+xpreinn prep inn pretail vssa sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=6 as=11.6 ad=8.7 ps=82.3 pd=61.7 $ matched to xpreinp
 xloadp vdda prep vssa sky130_fd_pr__res_high_po w=0.35 l=31.3 $ 30 kOhm, gain near 9 in weak inversion
-xloadm vdda prem vssa sky130_fd_pr__res_high_po w=0.35 l=31.3
+xloadm vdda prem vssa sky130_fd_pr__res_high_po w=0.35 l=31.3 $ matched to xloadp
 xtailres pretail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kOhm, 20 uA at mid-supply
 cwprep prep vssa 2f $ wire estimate
 cwprem prem vssa 2f $ wire estimate
 
 * STRONGARM
-xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtail tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ sized for 0.3 ns regeneration at ss
 xinp xp prep tail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ small, to limit kick into the preamplifier
-xinn xn prem tail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 as=0.435 ad=0.435 ps=3.58 pd=3.58
-xnlp outn outp xp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnln outp outn xn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xplp outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpln outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinn xn prem tail vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.2 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ matched to xinp
+xnlp outn outp xp vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ minimum length for fast regeneration
+xnln outp outn xn vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xnlp
+xplp outn outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ same size as the NMOS, restores vdda levels
+xpln outp outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ matched to xplp
 
 * RESET
-xrop outp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xron outn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrxp xp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrxn xn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xrop outp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, resets within the 2 ns low phase
+xron outn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xrop
+xrxp xp clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xrop
+xrxn xn clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as xrop
 
 * SR LATCH
 * The latch outputs drive the bottom device of each stack, whose gate load does not depend on the
 * stored state. Driving the top device gave a state-dependent load and several mV of hysteresis.
-xsn1 q qb sq vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsn2 sq outn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp1 q outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsp2 q qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrn1 qb q rq vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrn2 rq outp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrp1 qb outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xrp2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsn1 q qb sq vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small latch, loads the StrongARM lightly
+xsn2 sq outn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small latch, loads the StrongARM lightly
+xsp1 q outn vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ equal to the NMOS, symmetric edges
+xsp2 q qb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ equal to the NMOS, symmetric edges
+xrn1 qb q rq vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small latch, loads the StrongARM lightly
+xrn2 rq outp vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small latch, loads the StrongARM lightly
+xrp1 qb outp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ equal to the NMOS, symmetric edges
+xrp2 qb q vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ equal to the NMOS, symmetric edges
 
 .ends

@@ -1,3 +1,71 @@
 .subckt cccii y x za zb zc ibias pd vdda vssa
-r1 y vssa 1meg
-.ends
+
+* POWER-DOWN LOGIC
+xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
+xpdn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+
+* BIAS
+* The DAC sinks I0 from ibias. The loop's PMOS source gets I0, the rest run at I0/4.
+xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 as=17.4 ad=13.9 ps=123 pd=98.3 $ long for a 2% copy error over 0.4 V of Vsd, wide for 0.12 V Vdsat
+xmp1 nodea ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 as=17.4 ad=13.9 ps=123 pd=98.3 $ matches xmpb
+xmpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 as=6.96 ad=3.48 ps=49.2 pd=24.6 $ I0/4
+xmnb nbias nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ I0/4
+xmn2 nodeb nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20.8 l=1 nf=4 as=4.52 ad=3.02 ps=33.5 pd=22.3 $ 13% under 4 x xmnb, for the larger Vsd of xmpn against xmp1, so y sinks no current at tt
+
+* CASCODE GATES
+* Each reference runs ten times the current density of its mirror, so the mirror keeps
+* about two overdrives of Vds, which it needs at ff and 105 C.
+xmpcn vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 as=6.96 ad=3.48 ps=49.2 pd=24.6 $ I0/4
+xmncb vcn vcn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ 1/40 of the NMOS mirror W/L at 1/4 of its current
+xmncp vcp nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ I0/4
+xmpcb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ 1/40 of the PMOS mirror W/L at 1/4 of its current
+
+* TRANSLINEAR LOOP
+* Bodies are tied to sources, each device in its own well, to keep the stack inside 1.71 V.
+xm1 nodea nodea y y sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58 $ Vgs 0.69 V at ss 1.71 V 0 C and 104 uA leaves the source 0.12 V
+xm2 nodeb nodeb y y sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.3 $ shortest low-Vt PMOS, wide for Vsg 0.58 V at ss 1.71 V 0 C
+xm3 pdg nodea x x sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58 $ copies xm1, Rx = 1/(gm3 + gm4)
+xm4 ndg nodeb x x sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.3 $ copies xm2
+
+* PMOS Z MIRROR
+xmpd pdm pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6 $ narrow for the mirror pole, Vsg 0.73 V at ss 1.71 V 0 C still leaves xm3 0.19 V
+xmpdc pdg vcp pdm pdm sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6 $ regular Vt, so the input cascode stays saturated above the low-Vt mirror
+xmpa pma pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+xmpac za vcp pma pma sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+xmpb2 pmb pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+xmpbc zb vcp pmb pmb sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+xmpc pmc pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+xmpcc zc vcp pmc pmc sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+
+* NMOS Z MIRROR
+xmnd nmd ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ shortest, for a mirror pole near 2 GHz; Vgs 0.6 V leaves xm4 0.2 V
+xmndc ndg vcn nmd nmd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ regular Vt, as xmpdc
+xmna nma ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6
+xmnac za vcn nma nma sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6
+xmnb2 nmb ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6
+xmnbc zb vcn nmb nmb sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6
+xmnc nmc ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6
+xmncc zc vcn nmc nmc sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6
+
+* POWER-DOWN SWITCHES
+* Two off devices in every branch. The loop gates go to y, the rest to their rails.
+xoffib ibias pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffnb nbias pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffcn vcn pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffcp vcp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffa nodea pd y vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ to y, not a rail, which would forward-bias the source-tied wells
+xoffb nodeb pd y vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffpd pdg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffnd ndg pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* WIRE AND WELL ESTIMATES
+cwy y vssa 12f $ wire estimate, with the xm2 n-well and xm1 p-well
+cwx x vssa 12f $ wire estimate, with the xm4 n-well and xm3 p-well
+cwpdg pdg vssa 6f $ wire estimate
+cwndg ndg vssa 4f $ wire estimate
+cwa nodea vssa 3f $ wire estimate
+cwb nodeb vssa 3f $ wire estimate
+cwza za vssa 5f $ wire estimate
+cwzb zb vssa 5f $ wire estimate
+cwzc zc vssa 5f $ wire estimate
+.ends cccii

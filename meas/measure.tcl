@@ -135,14 +135,25 @@ proc measure::notch_depth {freqs mags} {
     if {[llength $freqs] < 3 || [llength $freqs] != [llength $mags]} {
         error "measure: a notch response needs 3 or more frequency and magnitude pairs"
     }
-    set least [tcl::mathfunc::min {*}$mags]
-    set ends [tcl::mathfunc::max [lindex $mags 0] [lindex $mags end]]
-    if {$least <= 0} {
+    if {[tcl::mathfunc::min {*}$mags] <= 0} {
         error "measure: a notch magnitude is not positive"
     }
-    if {$least == [lindex $mags 0] || $least == [lindex $mags end]} {
-        error "measure: the notch lies on an end of the sweep"
+
+    # deepest point that is lower than both neighbours, so a roll-off at
+    # either end of the sweep is not taken for the notch
+    set least {}
+    for {set i 1} {$i < [llength $mags] - 1} {incr i} {
+        set here [lindex $mags $i]
+        if {$here < [lindex $mags [expr {$i - 1}]] && $here <= [lindex $mags [expr {$i + 1}]]} {
+            if {$least eq "" || $here < $least} {
+                set least $here
+            }
+        }
     }
+    if {$least eq ""} {
+        error "measure: no notch inside the sweep, no point lies below both neighbours short of an end of the sweep"
+    }
+    set ends [tcl::mathfunc::max [lindex $mags 0] [lindex $mags end]]
     return [expr {20.0 * log10($ends / $least)}]
 }
 

@@ -39,3 +39,23 @@ module enc6 (
   end
 
 endmodule
+
+// SHELL FOR NGSPICE CO-SIMULATION
+// The ngspice Icarus shim keeps each port in one 32-bit word and drops the bits above it, so
+// the shell splits th in two. Compiled alone, this file elaborates with the shell as its root.
+module enc6_cosim (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [62:32] th_high,
+    input  logic [31:0] th_low,
+    output logic [5:0]  dout
+);
+
+  enc6 encoder (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .th   ({th_high, th_low}),
+      .dout (dout)
+  );
+
+endmodule

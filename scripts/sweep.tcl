@@ -19,10 +19,15 @@ catch {
 
 file mkdir results
 set stream [open results/sweep_$corner.csv w]
+puts $stream "# written by scripts/sweep.tcl (make sweep) from signoff sim runs of the sweep bench at $corner, schematic"
 puts $stream "code,f0_mhz,q,status"
 set missed 0
 foreach code $codes {
-    set log [file join $out spec sweep ${corner}_code_$code post.log]
+    # signoff names a run folder after the value as it parsed it, 8 or 8.0
+    set log [file join $out spec sweep ${corner}_code_$code.0 post.log]
+    if {![file exists $log]} {
+        set log [file join $out spec sweep ${corner}_code_$code post.log]
+    }
     set f0 ""
     set q ""
     if {[file readable $log]} {

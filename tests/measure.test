@@ -94,6 +94,15 @@ test notch-1 {depth of LP plus HP with a finite zero} -body {
     list [expr {$depth > 30}] [near $depth [expr {20 * log10(0.5 / 0.01)}] 0.5]
 } -result {1 1}
 
+test notch-3 {a roll-off past the notch is not the notch} -body {
+    measure::notch_depth {1 2 3 4 5 6 7} {2.0 1.0 0.2 1.0 0.5 0.1 0.01}
+} -result [expr {20 * log10(2.0 / 0.2)}]
+
+test notch-4 {the deeper of two notches counts, in both orders} -body {
+    list [measure::notch_depth {1 2 3 4 5} {1.0 0.1 1.0 0.01 1.0}] \
+        [measure::notch_depth {1 2 3 4 5} {1.0 0.01 1.0 0.1 1.0}]
+} -result {40.0 40.0}
+
 test notch-2 {a notch on the end of the sweep fails} -body {
     measure::notch_depth {1 2 3 4} {4 3 2 1}
 } -returnCodes error -match glob -result {*end of the sweep*}
