@@ -4,9 +4,11 @@ Metquad system: two supply tones through the filter, the flash ADC and the encod
 .include rig.spice
 
 * TWO TONES ON THE SENSED SUPPLY
-* The tones are set from f0 in the control block. The upper source carries the DC and the AC drive.
-vhigh sense_drive tone_low dc 0.9 ac 1 sin(0.9 0.02 100meg)
-vlow tone_low 0 dc 0 sin(0 0.02 25meg)
+* benches/system.tcl sets both frequencies from an AC run of this same netlist. The upper
+* source carries the DC and the AC drive.
+.param high_hz=100meg low_hz=25meg
+vhigh sense_drive tone_low dc 0.9 ac 1 sin(0.9 0.02 {high_hz})
+vlow tone_low 0 dc 0 sin(0 0.02 {low_hz})
 rsense sense_drive vsense 50
 vpd pd 0 0
 
@@ -38,48 +40,4 @@ aenc [clkd rstd thd62 thd61 thd60 thd59 thd58 thd57 thd56 thd55 thd54 thd53 thd5
 aout [dd0 dd1 dd2 dd3 dd4 dd5] [d0 d1 d2 d3 d4 d5] toana
 
 .options num_threads=1
-
-.control
-set wr_singlescale
-set wr_vecnames
-
-* F0 AT CODE 8
-ac dec 50 1meg 2g
-let bp = mag(v(bp) - v(xadc.mid))
-let slope = deriv(bp)
-meas ac f0 when slope=0 fall=1
-let f0_used_mhz = f0/1e6
-print f0_used_mhz
-
-* COHERENT TONES
-* 128 samples at 250 MS/s. Each tone takes the odd bin nearest its target, 2 floor(x/2) + 1.
-let period = 4e-9
-let count = 128
-let resolution = 1/(period*count)
-let high_bin = 2*floor(f0/resolution/2) + 1
-let low_bin = 2*floor(f0/4/resolution/2) + 1
-let high_hz = high_bin*resolution
-let low_hz = low_bin*resolution
-alter @vhigh[sin] = [ 0.9 0.02 $&high_hz ]
-alter @vlow[sin] = [ 0 0.02 $&low_hz ]
-
-* TRANSIENT
-* Rising edges fall at 1.05 ns + n period. The record starts 2 ns after the edge at 101.05 ns,
-* mid-way between register updates, once the filter has settled.
-let start = 103.05e-9
-let stop = start + (count - 1)*period + 1e-9
-save vccd d0 d1 d2 d3 d4 d5 i(vadc)
-tran 0.5n $&stop 100n 0.5n
-meas tran i_adc_avg avg i(vadc) from=100n to=$&stop
-let i_adc_ma = -i_adc_avg*1e3
-print i_adc_ma
-wrdata system.txt d0 d1 d2 d3 d4 d5
-let threshold = v(vccd)[0]/2
-echo "start $&start" > system.setup
-echo "period $&period" >> system.setup
-echo "count $&count" >> system.setup
-echo "high_bin $&high_bin" >> system.setup
-echo "low_bin $&low_bin" >> system.setup
-echo "threshold $&threshold" >> system.setup
-.endc
 .end

@@ -67,20 +67,20 @@ puts $out "\n* INPUT BUFFER AND REPLICAS"
 puts $out "* Native followers keep the comparator common mode near mid, where the input pairs have"
 puts $out "* overdrive at ss and 0 C. The replica sinks are trimmed by the 27 uA ladder current so that"
 puts $out "* every follower runs at the same current density."
-fet xbuf vdda in buf vssa nfet_03v3_nvt 80 0.5 8 "1 mA, 0.2 ns into the comparator bank"
-fet xbufsink buf nb vssa vssa nfet_01v8 80 1 8 "20 units"
-fet xrephi vdda refhi ladtop vssa nfet_03v3_nvt 40 0.5 4 "half the buffer at half its current"
-fet xrephisink ladtop nb vssa vssa nfet_01v8 38 1 4 "10 units less the ladder current"
-fet xreplo vdda reflo ladbot vssa nfet_03v3_nvt 40 0.5 4 "half the buffer at half its current"
-fet xreplosink ladbot nb vssa vssa nfet_01v8 42 1 4 "10 units plus the ladder current"
+fet xbuf vdda in buf vssa nfet_03v3_nvt 120 0.5 12 "1.5 mA, keeps the bank pole above 500 MHz"
+fet xbufsink buf nb vssa vssa nfet_01v8 120 1 12 "30 units"
+fet xrephi vdda refhi ladtop vssa nfet_03v3_nvt 60 0.5 6 "buffer current density at 0.75 mA"
+fet xrephisink ladtop nb vssa vssa nfet_01v8 36 1 4 "15 units less the ladder current"
+fet xreplo vdda reflo ladbot vssa nfet_03v3_nvt 60 0.5 6 "as xrephi"
+fet xreplosink ladbot nb vssa vssa nfet_01v8 82 1 8 "15 units plus the ladder current"
 
 puts $out "\n* LADDER"
 set taps [list ladbot]
 for {set k 1} {$k < $levels + 1} {incr k} { lappend taps tap$k }
 lappend taps ladtop
 for {set k 0} {$k < $levels + 1} {incr k} {
-    set line "xlad$k [lindex $taps $k] [lindex $taps [expr {$k + 1}]] vssa sky130_fd_pr__res_high_po w=2.85 l=0.5"
-    append line " \$ 200 Ohm unit, 27 uA gives one LSB after the follower gain"
+    set line "xlad$k [lindex $taps $k] [lindex $taps [expr {$k + 1}]] vssa sky130_fd_pr__res_high_po w=32 l=0.5"
+    append line " \$ 16 Ohm unit, so the input coupled through the comparator gates barely moves a tap"
     puts $out $line
 }
 
@@ -90,11 +90,11 @@ for {set k 0} {$k < $levels} {incr k} {
 }
 
 puts $out "\n* WIRE ESTIMATES"
-puts $out "cwin in vssa 10f"
-puts $out "cwbuf buf vssa 150f"
-puts $out "cwclk clk vssa 150f"
+puts $out "cwin in vssa 10f \$ wire estimate"
+puts $out "cwbuf buf vssa 150f \$ wire estimate"
+puts $out "cwclk clk vssa 150f \$ wire estimate"
 for {set k 0} {$k < $levels} {incr k} {
-    puts $out "cwth$k th$k vssa 5f"
+    puts $out "cwth$k th$k vssa 5f \$ wire estimate"
 }
 
 puts $out "\n.ends"

@@ -2,9 +2,12 @@
 
 * PREAMPLIFIER
 * Native devices keep the tail above vssa at the lowest input level (0.6 V at ss, 0 C). The
-* pair is biased all the time, so its large gate area sees no channel-charge kick from the latch.
-xpreinp prem inp pretail vssa sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=6 as=11.6 ad=8.7 ps=82.3 pd=61.7 $ area for 1.6 mV pair sigma
-xpreinn prep inn pretail vssa sky130_fd_pr__nfet_03v3_nvt w=60 l=0.9 nf=6 as=11.6 ad=8.7 ps=82.3 pd=61.7 $ matched to xpreinp
+* pair is biased all the time, so its gate sees no channel-charge kick from the latch.
+* The pair is kept small on purpose. Its gate capacitance couples the input into the ladder
+* taps and loads the buffer, and at 60 um it cost more than half the signal at 100 MHz. The
+* price is about twice the pair offset of the larger device.
+xpreinp prem inp pretail vssa sky130_fd_pr__nfet_03v3_nvt w=15 l=0.9 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58 $ small gate, see above
+xpreinn prep inn pretail vssa sky130_fd_pr__nfet_03v3_nvt w=15 l=0.9 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58 $ matched to xpreinp
 xloadp vdda prep vssa sky130_fd_pr__res_high_po w=0.35 l=31.3 $ 30 kOhm, gain near 9 in weak inversion
 xloadm vdda prem vssa sky130_fd_pr__res_high_po w=0.35 l=31.3 $ matched to xloadp
 xtailres pretail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kOhm, 20 uA at mid-supply

@@ -13,12 +13,13 @@ xmnb nbias nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 p
 xmn2 nodeb nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20.8 l=1 nf=4 as=4.52 ad=3.02 ps=33.5 pd=22.3 $ 13% under 4 x xmnb, for the larger Vsd of xmpn against xmp1, so y sinks no current at tt
 
 * CASCODE GATES
-* Each reference runs ten times the current density of its mirror, so the mirror keeps
-* about two overdrives of Vds, which it needs at ff and 105 C.
+* Each reference is a regular-Vt diode like the cascodes, at seven times their current
+* density, so the mirror keeps 1.6 overdrives of Vds in strong inversion and about 70 mV
+* in weak inversion at code 0. A low-Vt reference left the code-0 mirrors in triode.
 xmpcn vcn ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 as=6.96 ad=3.48 ps=49.2 pd=24.6 $ I0/4
-xmncb vcn vcn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ 1/40 of the NMOS mirror W/L at 1/4 of its current
+xmncb vcn vcn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ regular Vt as the cascodes, 7 times their density at I0/4
 xmncp vcp nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ I0/4
-xmpcb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ 1/40 of the PMOS mirror W/L at 1/4 of its current
+xmpcb vcp vcp vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.22 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ regular Vt as the cascodes, 7 times their density at I0/4
 
 * TRANSLINEAR LOOP
 * Bodies are tied to sources, each device in its own well, to keep the stack inside 1.71 V.
@@ -28,14 +29,14 @@ xm3 pdg nodea x x sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps
 xm4 ndg nodeb x x sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.3 $ copies xm2
 
 * PMOS Z MIRROR
-xmpd pdm pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6 $ narrow for the mirror pole, Vsg 0.73 V at ss 1.71 V 0 C still leaves xm3 0.19 V
-xmpdc pdg vcp pdm pdm sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6 $ regular Vt, so the input cascode stays saturated above the low-Vt mirror
-xmpa pma pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
-xmpac za vcp pma pma sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
-xmpb2 pmb pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
-xmpbc zb vcp pmb pmb sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
-xmpc pmc pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
-xmpcc zc vcp pmc pmc sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 as=3.48 ad=1.74 ps=25.2 pd=12.6
+xmpd pdm pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ narrow for the mirror pole, and its larger Vsg leaves the input cascode more room when hot
+xmpdc pdg vcp pdm pdm sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ regular Vt, so the input cascode stays saturated above the low-Vt mirror
+xmpa pma pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58
+xmpac za vcp pma pma sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58
+xmpb2 pmb pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58
+xmpbc zb vcp pmb pmb sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58
+xmpc pmc pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58
+xmpcc zc vcp pmc pmc sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58
 
 * NMOS Z MIRROR
 xmnd nmd ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ shortest, for a mirror pole near 2 GHz; Vgs 0.6 V leaves xm4 0.2 V

@@ -5,18 +5,28 @@ xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.24
 xpdn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
 xfsp fastb fast vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
 xfsn fastb fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
-xhp1 holdp pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ series pair of the NOR
-xhp2 holdb fast holdp vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ series pair of the NOR
-xhn1 holdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
-xhn2 holdb fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
+xhp1 freep pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ series pair of the NOR
+xhp2 free fast freep vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ series pair of the NOR
+xhn1 free pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
+xhn2 free fast vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum
 xdlp fastdelay fastb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ long, for delay
 xdln fastdelay fastb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ long, for delay
 xlop legonb fastdelay vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ long, for delay
 xlon legonb fastdelay vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ long, for delay
 xlip legon legonb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
 xlin legon legonb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
-xhip hold holdb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
-xhin hold holdb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
+
+* HOLD EXTENSION
+* The input stays on the gate line for about 80 ns after fast. The legs and the
+* boost are off by then, so the replica alone sets the gate, and the parking error
+* left by the boost ratio settles at the replica's gm instead of through rbias.
+xrsettle free settle vssa sky130_fd_pr__res_high_po w=0.35 l=250 $ about 240 kOhm, 80 ns with xcsettle
+xcsettle vssa settle vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ about 0.8 pF above Vt
+xmsettle settle fast vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clears the delay at once when fast rises
+xhip hold settle vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
+xhin hold settle vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
+xhbp holdb hold vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
+xhbn holdb hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
 
 * SUPPLY HEADERS
 * The lvt stacks leak about 11 uA into out at ff_1v89_105 in power-down, so the
@@ -40,8 +50,8 @@ cwibias ibias vssa 20f $ wire estimate
 * FAST-START LEGS
 * While fast is high the bias DAC sinks twelve times igm and eleven more replica
 * units join in, so the gate line keeps its voltage and charges the input at twelve
-* times the current. The legs stop about 1 ns after the input is released, so the
-* end of the pulse does not kick the input.
+* times the current. The legs stop with fast, while the input is still held, so
+* their step settles on the gate line before the input is released.
 xrl legsupply legsource vssa sky130_fd_pr__res_high_po w=15.5 l=2.5 $ xrr over eleven, trimmed in simulation
 xml legdrain gate legsource vdda sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 as=76.6 ad=76.6 ps=529 pd=529 $ eleven xmr as fingers
 xmld legbias legbias legdrain legdrain sky130_fd_pr__pfet_01v8_lvt w=264 l=0.35 nf=44 as=76.6 ad=76.6 ps=529 pd=529 $ eleven xmd as fingers
@@ -51,10 +61,12 @@ xmlsn legbias legon ibias vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 as=2.9 ad
 cwleg legdrain vssa 20f $ wire estimate
 
 * INPUT
-xcin0 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ four make Cin 7.3 pF, over twenty times the input gate (4% divider loss at tt)
+xcin0 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ six make Cin 10.9 pF, so the divider with the input gate loses under 6% at every corner
 xcin1 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcin0
 xcin2 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcin0
 xcin3 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcin0
+xcin4 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcin0
+xcin5 input vsense sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcin0
 xrbias input gate vssa sky130_fd_pr__res_high_po w=0.35 l=33 $ 34 kOhm, corner under 1 MHz at low R and C
 xhold input holdb gate vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.6 pd=32.6 $ about 0.5 kOhm, 4 ns with 8 pF
 xholddummy input hold input vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ half of xhold, takes back its channel charge
@@ -129,8 +141,8 @@ cwsink sinkfiltered vssa 20f $ wire estimate
 cwout out vssa 10f $ wire estimate
 
 * POWER-DOWN
-xpa gate pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pulls the gate line and the input off
-xpb ibias pdb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ cascodes off
+xpa gate pdb supply vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ pulls the gate line and the input to the gated supply, so the replica diode carries no reverse leakage
+xpb ibias pdb supply vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ same node as xpa, so neither replica diode leaks in reverse
 xpc cascode pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sink cascodes off
 xpd sinkgate pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ sinks off, through xbypass too
 

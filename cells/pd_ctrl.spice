@@ -1,5 +1,5 @@
 .subckt pd_ctrl pd vcm vret fast vdda vssa
-.param vcm_ratio=0.5 $ vcm / vdda, also sets the decap splits
+.param vcm_ratio=0.47 $ vcm / vdda, also sets the decap splits; under one half for the headroom of the conveyor loop sources
 
 * LOGIC
 xipp pdb pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
@@ -20,27 +20,39 @@ xion fast fastb vssa vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.365 ad=0.36
 cwfast fast vssa 10f $ wire estimate
 
 * VCM DIVIDER
-* The divider is also the power-down keeper, so it stays above 1.26 MOhm at the low
-* resistor corner to hold the cell under 1.5 uA at 1.89 V.
-xrtop vdda vcm vssa sky130_fd_pr__res_high_po w=0.35 l={1640*(1-vcm_ratio)} $ 1.66 MOhm in all
-xrbot vcm vssa vssa sky130_fd_pr__res_high_po w=0.35 l={1640*vcm_ratio} $ 1.66 MOhm in all
-xcvp vdda vcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w={40*vcm_ratio} l=10 nf=4 as=2.9 ad=2.9 ps=22 pd=22 $ split as the divider, so vcm follows a supply ramp
+* Core leakage pulls vcm toward vssa in power-down at ff_1v89_105 whatever the
+* divider does, so the divider is switched off in power-down and the fast-start
+* copy below restores vcm at release. The divider resistance is kept low enough
+* that switch leakage moves vcm by under 1 mV in operation.
+xdvp dividertop pd vdda vdda sky130_fd_pr__pfet_01v8_hvt w=30 l=0.15 nf=3 as=5.8 ad=5.8 ps=42.3 pd=42.3 $ about 150 Ohm, close to xdvn so vcm stays at vdda/2
+xrtop dividertop vcm vssa sky130_fd_pr__res_high_po w=0.35 l={820*(1-vcm_ratio)} $ 760 kOhm in all
+xrbot vcm dividerfoot vssa sky130_fd_pr__res_high_po w=0.35 l={820*vcm_ratio} $ 760 kOhm in all
+xdvn dividerfoot pdb vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ about 150 Ohm, second off device in power-down
+xcvp vdda vcm vdda vdda sky130_fd_pr__pfet_01v8_lvt w={40*vcm_ratio} l=10 nf=4 as=2.9 ad=2.9 ps=22 pd=22 $ split as the divider, so vcm follows supply noise at every frequency
 xcvn vcm vssa vcm vcm sky130_fd_pr__pfet_01v8_lvt w={40*(1-vcm_ratio)} l=10 nf=4 as=2.9 ad=2.9 ps=22 pd=22 $ same device both ways, in its own n-well
 cwvcm vcm vssa 20f $ wire estimate
 
 * VCM RESTORE
-* Core leakage drags vcm and vret toward vssa in power-down at ff_1v89_105, where the
-* divider alone would take microseconds to recover. A low-ohm copy of the divider
-* is switched onto vcm for the fast pulse.
-xfsp fasttop fastb vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ about 80 Ohm, near xfsn
-xrft fasttop vcm vssa sky130_fd_pr__res_high_po w=1 l=9 $ 3 kOhm, 6 ns with the vcm decap
-xrfb vcm fastfoot vssa sky130_fd_pr__res_high_po w=1 l=9 $ same as xrft
-xfsn fastfoot fast vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ about 80 Ohm, near xfsp
+* A low-ohm copy of the divider is switched onto vcm for the fast pulse, because
+* vcm starts anywhere between vssa and vdda/2 at release. The transmission gate
+* opens before the rail switches, so their skew cannot pull vcm at the end of fast.
+xfbp fastbar fast vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives xftp
+xfbn fastbar fast vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ with xfbp
+xflp fastlate fastbar vdda vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ drives xfsn and xfmp
+xfln fastlate fastbar vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ with xflp
+xfmp fastlatebar fastlate vdda vdda sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ drives xfsp
+xfmn fastlatebar fastlate vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ with xfmp
+xfsp fasttop fastlatebar vdda vdda sky130_fd_pr__pfet_01v8_hvt w=60 l=0.15 nf=6 as=11.6 ad=8.7 ps=84.6 pd=63.5 $ under 60 Ohm, so Ron mismatch with xfsn moves vcm by a few mV at most
+xrft fasttop fastmid vssa sky130_fd_pr__res_high_po w=1 l={18*(1-vcm_ratio)} $ 3 kOhm, about 7 ns with the vcm decap
+xrfb fastmid fastfoot vssa sky130_fd_pr__res_high_po w=1 l={18*vcm_ratio} $ splits as the divider
+xfsn fastfoot fastlate vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.32 ps=25.7 pd=17.2 $ under 60 Ohm, as xfsp
+xftn vcm fast fastmid vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ transmission gate, about 200 Ohm
+xftp vcm fastbar fastmid vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ transmission gate
 cwfastdiv fasttop vssa 5f $ wire estimate
 
 * VRET DECAP
-* Both halves are PMOS in their own n-wells with equal C-V curves, so that vret stays at
-* vdda/2 through a supply ramp. The 100 pF would take 40 us to recover on the keeper alone.
+* Both halves are PMOS in their own n-wells with equal C-V curves, split as the
+* divider, so vret and vcm move together with supply noise.
 xcrp vdda vret vdda vdda sky130_fd_pr__pfet_01v8_lvt w={1200*vcm_ratio} l=10 nf=60 as=87 ad=87 ps=38 pd=17.4 $ 50 pF
 xcrn vret vssa vret vret sky130_fd_pr__pfet_01v8_lvt w={1200*(1-vcm_ratio)} l=10 nf=60 as=87 ad=87 ps=38 pd=17.4 $ 50 pF
 
@@ -66,6 +78,10 @@ xmdnpd down pdb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29
 cwvret vret vssa 20f $ wire estimate
 
 * KEEPER SWITCH
+* Core leakage discharges vret and vcm in power-down at the fast corner, and the
+* vdda half of the decap then draws supply current for microseconds. xvretoff takes
+* both to vssa at once instead, so the power-down current settles quickly.
+xvretoff vret pd vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ 100 pF in about 30 ns
 xmkn vcm pd vret vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper switch, no DC current
 xmkp vcm pdb vret vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ keeper switch, no DC current
 

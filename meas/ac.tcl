@@ -23,9 +23,17 @@ proc label {code} {
     expr {$code eq "-" ? "" : "_code$code"}
 }
 
+# A file that is missing or garbled stops the script. A response with no
+# band-pass peak in it is a result: that code's figures are withheld, so its
+# rows fail, and the other codes are still reported.
 foreach code $codes {
     set columns [measure::table [file join $folder ac[label $code].txt]]
-    set response [measure::bandpass [measure::column $columns frequency] [measure::column $columns bp]]
+    set freqs [measure::column $columns frequency]
+    set mags [measure::column $columns bp]
+    if {[catch {measure::bandpass $freqs $mags} response]} {
+        puts "code $code: $response; f0 and Q withheld"
+        continue
+    }
     set f0($code) [dict get $response f0]
     set q($code) [dict get $response q]
 }
@@ -33,15 +41,19 @@ foreach code $codes {
 # The kick shows the loop is damped. Without a ring-down, Q from the AC
 # sweep means nothing, so it is withheld and its row fails.
 if {$kick ne ""} {
-    if {![info exists f0($kick)]} {
+    if {[lsearch -exact $codes $kick] < 0} {
         error "measure: the kick at code $kick needs that code's AC sweep"
     }
     set columns [measure::table [file join $folder kick_code$kick.txt]]
     set window [measure::pairs [file join $folder kick_code$kick.setup]]
-    if {[catch {
-        measure::ring_q [measure::column $columns time] [measure::column $columns bp] $f0($kick) \
-            [measure::need $window early] [measure::need $window late] [measure::need $window width]
-    } ring]} {
+    set times [measure::column $columns time]
+    set values [measure::column $columns bp]
+    set early [measure::need $window early]
+    set late [measure::need $window late]
+    set width [measure::need $window width]
+    if {![info exists f0($kick)]} {
+        puts "code $kick kick: no f0 from the sweep, so no ring-down Q"
+    } elseif {[catch {measure::ring_q $times $values $f0($kick) $early $late $width} ring]} {
         puts "code $kick kick: $ring; q_code$kick withheld"
         unset q($kick)
     } else {
@@ -50,6 +62,9 @@ if {$kick ne ""} {
 }
 
 foreach code $codes {
+    if {![info exists f0($code)]} {
+        continue
+    }
     measure::say f0[label $code]_mhz [expr {$f0($code) / 1e6}]
     if {[info exists q($code)]} {
         measure::say q[label $code] $q($code)

@@ -281,6 +281,14 @@ test ac-cli-3 {an undamped kick withholds Q} -body {
     list [regexp {q_code15 =} $text] [regexp {withheld} $text]
 } -result {0 1}
 
+test ac-cli-5 {a code with no peak loses its figures, the others stay} -body {
+    lassign [biquad_bandpass 110e6 2.0 1e6 1e10 201] freqs mags
+    write_columns [file join $scratch ac_code8.txt] {frequency bp} [lmap f $freqs m $mags {list $f $m}]
+    write_columns [file join $scratch ac_code0.txt] {frequency bp} [lmap f $freqs {list $f [expr {1e6 / $f}]}]
+    set text [exec tclsh [file join $scripts ac.tcl] $scratch 0 8]
+    list [regexp {f0_code0_mhz =} $text] [regexp {code 0: .*withheld} $text] [regexp {q_code8 = 2\.0} $text]
+} -result {0 1 1}
+
 test ac-cli-4 {a missing sweep file fails the script} -body {
     exec tclsh [file join $scripts ac.tcl] $scratch 3
 } -returnCodes error -match glob -result {*cannot read*}

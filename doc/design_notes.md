@@ -33,6 +33,43 @@ are from `signoff sim` runs of the named bench at the named corner.
   transconductance 1.8 times the PMOS one, so the class-AB curve was lopsided.
   The stage is now 6 um NMOS against 64 um PMOS.
 
+## Bias, power-down and input
+
+- **DAC units 4% low.** The reference was scaled by 10/6.5 in width only. Its width is now
+  trimmed to 2.96 um.
+- **The reference resistor was half its intended value** (12 kOhm for 25 kOhm), because
+  res_high_po at w = 0.35 um is about 1 kOhm per um, not 2. It is now 24 um long.
+- **The end of the fast-start pulse pulled the mirror line down by 30 mV.** The igm boost
+  devices shared the line and left triode as the pulse ended. They have their own switched
+  gate line now, and the boost current stops about 1 ns after the boost diode is cut off.
+- **The boost diode's cascode kicked iref at release.** It moved to the switched line.
+- **gm_in's replica starved its cascode at ff_1v89_105**, where the replica diode has only
+  0.27 V of Vsg. The replica is now a stacked diode, so ibias sits two Vsg below vdda and the
+  igm output has no cascode.
+- **Idle boost legs leaked 20 uA into ibias at ff_1v89_105** through their low-Vt cascodes.
+  Each leg is now cut by a switched diode node and a drain switch.
+- **The gm_in hold switch moved the input by 6 mV** by charge injection. It is smaller now
+  (w = 16 um) with a half-size dummy.
+- **The low-Vt stacks of gm_in leaked 11 uA in power-down at ff_1v89_105.** High-Vt supply
+  headers cut this to 1.3 uA.
+- **Flicker noise of the gm_in sink**: 22 nV/rtHz at 10 MHz with L = 0.5 um, 14 with 1 um.
+
+## Flash ADC and encoder
+
+- **Only codes 0 to 31 came out of the encoder.** The ngspice Icarus shim holds each port in
+  one 32-bit word. `rtl/enc6.sv` has a shell, `enc6_cosim`, that splits th into two ports.
+- **The ADC mid-supply moved by 0.24 V with the input current** through a 1.2 kOhm divider,
+  which squeezed the LSB to 4.9 mV. Mid is now a 1.2k/1.2k divider, and the two references
+  are mid plus and minus 50 uA x 4 kOhm from a matched source and sink, with MIM back to mid.
+- **The ADC bias ran at 39 uA instead of 50 uA.** The bias resistor is shorter.
+- **A large StrongARM input pair kicked the input buffer and the ladder by about 1 V at every
+  clock.** A resistively loaded native-NMOS preamplifier now sits in front of a small
+  StrongARM.
+- **The encoder could not run after the AC step of the system bench.** An Icarus
+  co-simulation starts only once in an ngspice process, and the AC analysis started it. The
+  system bench is now a command bench that runs the AC deck and the transient deck as two
+  ngspice processes on the same netlist.
+
 ## Benches and measurements
 
 - **f0 taken from a bump at 2.7 MHz.** The first zero of the slope was the input
