@@ -11,26 +11,26 @@ xconv3 n3 vret xin lp notch i03 pd vdda vssa cccii
 
 * INTEGRATING CAPACITORS
 * Five equal MIM units, C2 on four and a trim, C3 on one, for C2 = 4 C3 on the node totals.
-xc2a c2top vssa sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ unit, 0.64 pF
-xc2b c2top vssa sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
-xc2c c2top vssa sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
-xc2d c2top vssa sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
-xc2t c2top vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ trim, 0.30 pF, makes up for the smaller share of parasitics on C2
-xc3a c3top vssa sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7 $ unit
+xc2a c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 $ unit, 0.49 pF
+xc2b c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xc2c c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xc2d c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
+xc2t c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ trim, 0.22 pF, makes up for the smaller share of parasitics on C2
+xc3a c3top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 $ unit
 
 * LEAD COMPENSATION
 * A resistor in series with each capacitor puts a zero at 1/(Rt C) that cancels the lag of
 * the z mirrors at f0. R3 is four R2 units so both zeros sit at the same frequency.
-xlead2 n2 c2top vssa sky130_fd_pr__res_high_po w=6 l=1.75 $ 150 Ohm, Q(8) = 2 at tt
-xlead3a n3 lead3a vssa sky130_fd_pr__res_high_po w=6 l=1.75
-xlead3b lead3a lead3b vssa sky130_fd_pr__res_high_po w=6 l=1.75
-xlead3c lead3b lead3c vssa sky130_fd_pr__res_high_po w=6 l=1.75
-xlead3d lead3c c3top vssa sky130_fd_pr__res_high_po w=6 l=1.75
+xlead2 n2 c2top vssa sky130_fd_pr__res_high_po w=6 l=3 $ 220 Ohm, Q(8) = 2 at tt
+xlead3a n3 lead3a vssa sky130_fd_pr__res_high_po w=6 l=3
+xlead3b lead3a lead3b vssa sky130_fd_pr__res_high_po w=6 l=3
+xlead3c lead3b lead3c vssa sky130_fd_pr__res_high_po w=6 l=3
+xlead3d lead3c c3top vssa sky130_fd_pr__res_high_po w=6 l=3
 
 * HOLD SWITCHES
-* In power-down the capacitors sit at vcm, so that the filter wakes at its operating point.
-* The x nodes float: the low-Vt x stages leak several uA at ff and 105 C, which would pull
-* the 1 MOhm vcm divider down if they were held to it.
+* In power-down the capacitors are tied to vcm, which pd_ctrl holds at vssa then, so every
+* wake-up starts from the same state. The x nodes are left to float, because the low-Vt
+* x stages leak several uA at ff and 105 C.
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
 xpdn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 xh2n c2top pd vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, its drain adds to C2

@@ -22,8 +22,9 @@ in the last column are printed by those benches at every corner of the run.
        transistor runs.
      - Blocks q_code8 and loop_damping.
      - A res_high_po lead in series with each capacitor (150 Ohm on C2, four
-       such units on C3). It is right at code 8 only, so Q still moves with
-       code and corner; a tracking lead is open.
+       such units on C3), and a PMOS z mirror narrowed to 8 um. The lead is
+       right at code 8 and tt only, so Q still moves with code and corner.
+       Two triode leads meant to track the code were tried and dropped. Open.
      - ``ac`` bench: q_code0, q_code8, q_code15 at every corner; ``make
        sweep``.
    * - R2
@@ -35,9 +36,11 @@ in the last column are printed by those benches at every corner of the run.
    * - R3
      - Body effect removes the headroom of the conveyor stacks at ss_1v71_0.
      - Blocks every row at ss_1v71_0.
-     - Loop and x-stage bodies are tied to their sources. The loop gates are
-       pulled to y, not to a rail, in power-down, because a rail would
-       forward-bias the source-tied wells.
+     - Loop and x-stage bodies are tied to their sources, and vcm sits at
+       0.47 vdda, where the loop source and sink have about equal margin. The
+       loop gates are pulled to y, not to a rail, in power-down, because a rail
+       would forward-bias the source-tied wells. At code 15 the loop source
+       still leaves saturation at ss_1v71_0.
      - ``ac`` bench: vds_margin_code0_mv, vds_margin_code8_mv and
        vds_margin_code15_mv with the tightest device named.
    * - R4
@@ -45,20 +48,25 @@ in the last column are printed by those benches at every corner of the run.
        at code 8, and conveyor 3 sets the THD.
      - Risks thd_code8.
      - The x stage was balanced (NMOS 6 um, PMOS 64 um) after unequal n and p
-       transconductance gave a second harmonic of -23 dBc.
+       transconductance gave a second harmonic of -23 dBc, and the PMOS z
+       mirror made faster. THD is still about -31 dBc. Open.
      - ``thd`` bench: x3_peak_over_i03 and thd_bp_code8_db.
    * - R5
      - The x2 and x3 return current into vcm, and vcm recovery after a supply
        ramp.
      - Risks q_code8 and wakeup_code8.
      - vret has 100 pF of MOS decap split between the rails and, in active
-       mode, a class-AB follower from vcm (see S1).
+       mode, a class-AB follower from vcm (see S1). In power-down vcm and vret
+       are pulled to vssa, because the conveyors' low-Vt leakage (about 30 uA
+       at ff_1v89_105) would otherwise drain them slowly through the decap; a
+       3 kOhm copy of the divider restores vcm during the fast-start pulse.
      - ``ac`` bench, ``wakeup`` bench from a supply ramp, ``vret`` bench.
    * - R6
      - gm_in's gate wakes through its bias resistor, 380 to 560 ns.
      - Blocks wakeup_code8.
-     - The gate stays on a replica of the input device until the fast-start
-       pulse ends, and the sink is mirrored from the same bias.
+     - The gate stays on a replica of the input device until about 80 ns after
+       the fast-start pulse ends, the boost ratio is set by device counts, and
+       the sink is mirrored from the same bias. Wake-up is 140 to 190 ns.
      - ``wakeup`` bench at every corner.
    * - R7
      - Benches at f0 had no source for f0.
@@ -91,7 +99,9 @@ in the last column are printed by those benches at every corner of the run.
        settle.
      - Risks wakeup_code8.
      - The ``wakeup`` bench also starts from the settled power-down
-       operating point and reports the slower of the two.
+       operating point and reports the slower of the two. Since power-down
+       now takes vcm and vret to vssa, the settled state no longer depends on
+       how long power-down lasted.
      - ``wakeup`` bench: t_wake_ramp_ns, t_wake_settled_ns.
    * - S4
      - Encoder slack can pass with the comparator-to-register path

@@ -1,7 +1,9 @@
 # Design notes
 
 Failures met while building Metquad, each with its cause and the fix. Figures
-are from `signoff sim` runs of the named bench at the named corner.
+are from development runs on 2026-12-24 of single blocks or of the named bench
+(`signoff sim`, schematic, no mismatch) at the named corner, not from the
+sign-off run, and the design moved on after each.
 
 ## Filter core
 
@@ -84,3 +86,42 @@ are from `signoff sim` runs of the named bench at the named corner.
 - **Lost vectors after `reset` or a new analysis.** ngspice `let` vectors belong to
   the plot where they were made. Values that cross analyses are kept as control
   variables.
+
+## Rows still open, with the attempts made
+
+Each attempt below was run with the `ac` or `thd` bench at the four corners without
+mismatch, on 2026-12-24.
+
+**q_code8 (Q at code 8 within 1.6 to 2.4 at every corner).**
+1. Fixed res_high_po leads (150 Ohm on C2, 600 Ohm on C3), PMOS z mirror 12 um: Q(8) =
+   2.06 at tt, 1.19 at ss_1v71_0, 1.53 at ss_1v71_105, 7.98 at ff_1v89_105.
+2. Triode NMOS leads, gated from a replica diode on vret at I0/8 and later from one at
+   the conveyor's own y: the lead devices were nearly off at low codes (Vt of the replica
+   40 mV below the lead's), and f0 rose to 400 MHz at code 8 as the capacitors dropped out.
+3. Triode PMOS leads gated from a PMOS replica at the z mirror's density, so the lead
+   follows the mirror pole: Q went from 2.6 at code 0 to 0.7 at code 8 at tt, better
+   tracking than the resistors but far too much lead at high codes for 140 um of lead
+   device. Not kept.
+4. PMOS z mirror narrowed to 8 um and vcm lowered to 0.47 vdda, with attempt 1's
+   resistors: 1.96 at tt, 1.27 at ss_1v71_0, 1.57 at ss_1v71_105, 3.70 at ff_1v89_105.
+   This is the design now. At ff_1v89_105 the filter without leads has Q = 3.2 and any
+   lead raises it, which the simple lag-and-lead picture does not explain; the z mirrors
+   and their cascodes there are close to triode.
+
+**thd_code8 (at most -40 dBc).** The second harmonic dominates, and it grows with the
+signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs 3.5 dB).
+1. x stage balanced from 12 um NMOS against 48 um PMOS to 6 against 64: -22.6 to -28.6 dBc
+   at tt.
+2. x stage and z mirrors at 1.5 times the loop current: -30.0 dBc at tt for 30% more
+   conveyor current. Not kept.
+3. PMOS z mirror at 8 um (as in q_code8 attempt 4): -31.3 dBc at tt, -34.2 at ss_1v71_0,
+   -31.3 at ss_1v71_105, -31.6 at ff_1v89_105. With the whole filter at 1.5 times I0
+   the core alone reached -36.9 dBc, which the power row cannot afford at code 15.
+
+**f0_code15 (at least 100 MHz, 3 sigma).** Nominal f0(15) is 157 MHz at tt, 97 MHz at
+ss_1v71_0 and 102 MHz at ss_1v71_105. At 1.71 V the loop's PMOS source (xmp1) leaves
+saturation at code 15.
+1. vcm at 0.5 vdda: 99 MHz at ss_1v71_0.
+2. vcm at 0.47 vdda: 104 MHz at ss_1v71_0 with the 12 um mirror.
+3. 8 um PMOS mirror with vcm at 0.47 vdda: 97 MHz at ss_1v71_0, so the faster mirror
+   gave back part of attempt 2.
