@@ -65,9 +65,9 @@ fet xrefoff pbias pdb vdda vdda pfet_01v8 1 0.15 1 "keeps the source off in powe
 
 puts $out "\n* INPUT BUFFER AND REPLICAS"
 puts $out "* Native followers keep the comparator common mode near mid, where the input pairs have"
-puts $out "* overdrive at ss and 0 C. The replica sinks are trimmed by the 27 uA ladder current so that"
-puts $out "* every follower runs at the same current density."
-fet xbuf vdda in buf vssa nfet_03v3_nvt 120 0.5 12 "1.5 mA, keeps the bank pole above 500 MHz"
+puts $out "* overdrive at ss and 0 C. The replica sinks are trimmed by the 0.28 mA ladder current so"
+puts $out "* that every follower runs at the same current density."
+fet xbuf vdda in buf vssa nfet_03v3_nvt 120 0.5 12 "1.5 mA, drives the comparator bank up to 180 MHz"
 fet xbufsink buf nb vssa vssa nfet_01v8 120 1 12 "30 units"
 fet xrephi vdda refhi ladtop vssa nfet_03v3_nvt 60 0.5 6 "buffer current density at 0.75 mA"
 fet xrephisink ladtop nb vssa vssa nfet_01v8 36 1 4 "15 units less the ladder current"

@@ -1,16 +1,20 @@
 .subckt adc_comp inp inn clk q qb vdda vssa
 
 * PREAMPLIFIER
-* Native devices keep the tail above vssa at the lowest input level (0.6 V at ss, 0 C). The
+* Native devices keep the sources above vssa at the lowest input level (0.6 V at ss, 0 C). The
 * pair is biased all the time, so its gate sees no channel-charge kick from the latch.
-* The pair is kept small on purpose. Its gate capacitance couples the input into the ladder
-* taps and loads the buffer, and at 60 um it cost more than half the signal at 100 MHz. The
-* price is about twice the pair offset of the larger device.
-xpreinp prem inp pretail vssa sky130_fd_pr__nfet_03v3_nvt w=15 l=0.9 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58 $ small gate, see above
-xpreinn prep inn pretail vssa sky130_fd_pr__nfet_03v3_nvt w=15 l=0.9 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58 $ matched to xpreinp
-xloadp vdda prep vssa sky130_fd_pr__res_high_po w=0.35 l=31.3 $ 30 kOhm, gain near 9 in weak inversion
-xloadm vdda prem vssa sky130_fd_pr__res_high_po w=0.35 l=31.3 $ matched to xloadp
-xtailres pretail vssa vssa sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kOhm, 20 uA at mid-supply
+* The pair is kept small and each side has its own tail, joined by a degeneration resistor with
+* a capacitor across it. A shared tail follows the input and couples it through the reference
+* gate into the ladder taps, which cost more than half the signal at 100 MHz with the large pair.
+* The capacitor puts the zero near 150 MHz and makes up the buffer and ladder losses up to 180 MHz.
+xpreinp prem inp srcp vssa sky130_fd_pr__nfet_03v3_nvt w=15 l=0.9 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58 $ small gate for low coupling, pair sigma near 3 mV
+xpreinn prep inn srcn vssa sky130_fd_pr__nfet_03v3_nvt w=15 l=0.9 nf=2 as=4.35 ad=2.175 ps=31.16 pd=15.58 $ matched to xpreinp
+xloadp vdda prep vssa sky130_fd_pr__res_high_po w=0.35 l=47 $ 44 kOhm, gain near 3 with the degeneration
+xloadm vdda prem vssa sky130_fd_pr__res_high_po w=0.35 l=47 $ matched to xloadp
+xtailp srcp vssa vssa sky130_fd_pr__res_high_po w=0.35 l=96.2 $ 90 kOhm, 8 uA a side at mid-supply
+xtailn srcn vssa vssa sky130_fd_pr__res_high_po w=0.35 l=96.2 $ matched to xtailp
+xdegen srcp srcn vssa sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kOhm, twice the source resistance of a side
+xcdegen srcp srcn sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ 110 fF, zero near 150 MHz
 cwprep prep vssa 2f $ wire estimate
 cwprem prem vssa 2f $ wire estimate
 
