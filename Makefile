@@ -6,7 +6,7 @@ BENCHES ?= ac noise thd wakeup pd power notch vret system
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all cosim test check tb sweep signoff clean
+.PHONY: all cosim test check tb sweep signoff layout ext model datasheet clean
 
 all: cosim
 
@@ -34,6 +34,11 @@ signoff: cosim
 	for config in $(filter-out $(LOCKED),$(CONFIGS)); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# NOT BUILT YET
+# These stop with an error until they exist; signoff/pending lists them.
+layout ext model datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
 	rm -rf build

@@ -69,10 +69,10 @@ puts $out "* overdrive at ss and 0 C. The replica sinks are trimmed by the 0.28 
 puts $out "* that every follower runs at the same current density."
 fet xbuf vdda in buf vssa nfet_03v3_nvt 120 0.5 12 "1.5 mA, drives the comparator bank up to 180 MHz"
 fet xbufsink buf nb vssa vssa nfet_01v8 120 1 12 "30 units"
-fet xrephi vdda refhi ladtop vssa nfet_03v3_nvt 60 0.5 6 "buffer current density at 0.75 mA"
-fet xrephisink ladtop nb vssa vssa nfet_01v8 36 1 4 "15 units less the ladder current"
-fet xreplo vdda reflo ladbot vssa nfet_03v3_nvt 60 0.5 6 "as xrephi"
-fet xreplosink ladbot nb vssa vssa nfet_01v8 82 1 8 "15 units plus the ladder current"
+fet xrephi vdda refhi ladtop vssa nfet_03v3_nvt 40 0.5 4 "buffer current density at 0.5 mA"
+fet xrephisink ladtop nb vssa vssa nfet_01v8 18 1 2 "10 units less the ladder current"
+fet xreplo vdda reflo ladbot vssa nfet_03v3_nvt 40 0.5 4 "as xrephi"
+fet xreplosink ladbot nb vssa vssa nfet_01v8 62 1 6 "10 units plus the ladder current"
 
 puts $out "\n* LADDER"
 set taps [list ladbot]

@@ -7,10 +7,19 @@ xpdn pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps
 * BIAS
 * The DAC sinks I0 from ibias. The loop's PMOS source gets I0, the rest run at I0/4.
 xmpb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 as=17.4 ad=13.9 ps=123 pd=98.3 $ long for a 2% copy error over 0.4 V of Vsd, wide for 0.12 V Vdsat
-xmp1 nodea ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 as=17.4 ad=13.9 ps=123 pd=98.3 $ matches xmpb
+xmp1 nodea gatep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=8 as=17.4 ad=13.9 ps=123 pd=98.3 $ matches xmpb
 xmpn nbias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=2 as=6.96 ad=3.48 ps=49.2 pd=24.6 $ I0/4
 xmnb nbias nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ I0/4
-xmn2 nodeb nbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20.8 l=1 nf=4 as=4.52 ad=3.02 ps=33.5 pd=22.3 $ 13% under 4 x xmnb, for the larger Vsd of xmpn against xmp1, so y sinks no current at tt
+xmn2 nodeb gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20.8 l=1 nf=4 as=4.52 ad=3.02 ps=33.5 pd=22.3 $ 13% under 4 x xmnb, for the larger Vsd of xmpn against xmp1, so y sinks no current at tt
+
+* LOOP BIAS FILTERS
+* Channel noise of the bias diodes would reach y, that is the capacitor nodes, through the
+* loop source and sink. Both gates see the same RC, near 16 MHz, so the DAC's own noise,
+* common to both, still cancels at y.
+xrfp ibias gatep vssa sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kOhm
+xcfp vdda gatep vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ with the xmp1 gate, about 1 pF
+xrfn nbias gaten vssa sky130_fd_pr__res_high_po w=0.35 l=10 $ 10 kOhm, as xrfp
+xcfn vssa gaten vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=8 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ with the xmn2 gate, about 1 pF
 
 * CASCODE GATES
 * Each reference is a regular-Vt diode like the cascodes, at seven times their current

@@ -31,6 +31,12 @@ sign-off run, and the design moved on after each.
   0.3 V against 0.6 to 1.2 V in the references. The bias mirrors are 1 um long
   and the NMOS loop sink is 13% narrower than four references, so that y sinks
   no current at tt.
+- **21.5 nV/rtHz of input noise at ff_1v89_105.** A breakdown showed the filter's own
+  noise at 87% of the power, led by the loop bias devices (the I0/4 NMOS diode and the
+  loop sink) of conveyors 2 and 3, whose noise enters y and so the capacitor nodes.
+  Raising gm_in's Gm instead cost THD at ss_1v71_0. Both loop bias gates now sit behind
+  a 10 kOhm, 1 pF filter near 16 MHz, the same on both so that the DAC's common noise
+  still cancels at y: 18.6 nV/rtHz at ff_1v89_105, 12.9 at tt.
 - **Second harmonic of -23 dBc at the band-pass output.** The x stage had NMOS
   transconductance 1.8 times the PMOS one, so the class-AB curve was lopsided.
   The stage is now 6 um NMOS against 64 um PMOS.
