@@ -7,12 +7,13 @@ vclk clk_drive 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rclk clk_drive clk 50
 cwclk clk 0 20f
 
-* Inputs alternate between +od and -od each clock period, so q toggles every cycle.
+* Inputs alternate between +od and -od each clock period, so q toggles every cycle. The 300 Ohm
+* reference source stands for the ladder tap at mid-scale.
 .subckt toggle clk vdda q cm=0.9 od=5.4m
 vpos pos_drive 0 pulse({cm - od} {cm + od} 3n 50p 50p 3.95n 8n)
 vneg neg_drive 0 {cm}
 rpos pos_drive inp 200
-rneg neg_drive inn 3k
+rneg neg_drive inn 300
 xcomp inp inn clk q qb vdda 0 adc_comp
 cq q 0 5f
 cqb qb 0 5f
@@ -30,7 +31,7 @@ xfullmid clk vdda qfullmid toggle cm={vdd/2} od=0.35
 vramp ramp_drive 0 pwl(0 {vdd/2 - 8m} 20n {vdd/2 - 8m} 660n {vdd/2 + 8m} 1300n {vdd/2 - 8m})
 vref ref_drive 0 {vdd/2}
 rramp ramp_drive rinp 200
-rref ref_drive rinn 3k
+rref ref_drive rinn 300
 xoffset rinp rinn clk qoff qboff vdda 0 adc_comp
 cqoff qoff 0 5f
 cqboff qboff 0 5f
