@@ -11,21 +11,21 @@ xconv3 n3 vret xin lp notch i03 pd vdda vssa cccii
 
 * INTEGRATING CAPACITORS
 * Five equal MIM units, C2 on four and a trim, C3 on one, for C2 = 4 C3 on the node totals.
-xc2a c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 $ unit, 0.49 pF
-xc2b c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-xc2c c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-xc2d c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4
-xc2t c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ trim, 0.22 pF, makes up for the smaller share of parasitics on C2
-xc3a c3top vssa sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 $ unit
+xc2a c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit, 0.46 pF
+xc2b c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc2c c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc2d c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc2t c2top vssa sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ trim, 0.20 pF, makes up for the smaller share of parasitics on C2
+xc3a c3top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit
 
 * LEAD COMPENSATION
 * A resistor in series with each capacitor puts a zero at 1/(Rt C) that cancels the lag of
 * the z mirrors at f0. R3 is four R2 units so both zeros sit at the same frequency.
-xlead2 n2 c2top vssa sky130_fd_pr__res_high_po w=6 l=3 $ 220 Ohm, Q(8) = 2 at tt
-xlead3a n3 lead3a vssa sky130_fd_pr__res_high_po w=6 l=3
-xlead3b lead3a lead3b vssa sky130_fd_pr__res_high_po w=6 l=3
-xlead3c lead3b lead3c vssa sky130_fd_pr__res_high_po w=6 l=3
-xlead3d lead3c c3top vssa sky130_fd_pr__res_high_po w=6 l=3
+xlead2 n2 c2top vssa sky130_fd_pr__res_high_po w=6 l=3.1 $ 225 Ohm, Q(8) = 2 at tt
+xlead3a n3 lead3a vssa sky130_fd_pr__res_high_po w=6 l=3.1
+xlead3b lead3a lead3b vssa sky130_fd_pr__res_high_po w=6 l=3.1
+xlead3c lead3b lead3c vssa sky130_fd_pr__res_high_po w=6 l=3.1
+xlead3d lead3c c3top vssa sky130_fd_pr__res_high_po w=6 l=3.1
 
 * HOLD SWITCHES
 * In power-down the capacitors are tied to vcm, which pd_ctrl holds at vssa then, so every
