@@ -23,15 +23,17 @@ in the last column are printed by those benches at every corner of the run.
      - Blocks q_code8 and loop_damping.
      - A res_high_po lead in series with each capacitor (150 Ohm on C2, four
        such units on C3), and a PMOS z mirror narrowed to 8 um. The lead is
-       right at code 8 and tt only, so Q still moves with code and corner.
-       Two triode leads meant to track the code were tried and dropped. Open.
+       right at code 8 and tt only, so Q still moves with code and corner
+       (Q(8) from 1.2 to 8.1 over the corners). Two triode leads meant to track
+       the code were tried and dropped. Open.
      - ``ac`` bench: q_code0, q_code8, q_code15 at every corner; ``make
        sweep``.
    * - R2
      - f0 at code 15 falls below 100 MHz at ss_1v71_105 with cap high and
        3 sigma of mismatch, once parasitics are counted.
      - Blocks f0_code15.
-     - Capacitors are sized on node totals with f0(15) near 175 MHz at tt.
+     - Capacitors are sized on node totals with f0(15) near 230 MHz at tt,
+       which leaves 105 MHz at ss_1v71_0 at 3 sigma of mismatch.
      - ``ac`` bench: f0_code15_mhz, 16 samples a corner.
    * - R3
      - Body effect removes the headroom of the conveyor stacks at ss_1v71_0.

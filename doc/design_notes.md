@@ -64,6 +64,13 @@ sign-off run, and the design moved on after each.
 
 ## Flash ADC and encoder
 
+- **Tones near 100 MHz reached the codes at 0.36 of their size.** The 60 um native input
+  pairs, on a shared tail, coupled 12 to 58 fF each from the buffer into the ladder taps,
+  so the mid taps followed the input, and the pairs loaded the buffer with about 5 pF. The
+  pair is now 15 um with a tail for each side and an RC peaking network between the
+  sides, and the ladder is about 16 Ohm a unit: 0.97 to 1.08 of full size from 25 to
+  180 MHz at tt, ss_1v71_0 and ff_1v89_105.
+
 - **Only codes 0 to 31 came out of the encoder.** The ngspice Icarus shim holds each port in
   one 32-bit word. `rtl/enc6.sv` has a shell, `enc6_cosim`, that splits th into two ports.
 - **The ADC mid-supply moved by 0.24 V with the input current** through a 1.2 kOhm divider,
@@ -110,9 +117,13 @@ mismatch, on 2026-12-24.
    device. Not kept.
 4. PMOS z mirror narrowed to 8 um and vcm lowered to 0.47 vdda, with attempt 1's
    resistors: 1.96 at tt, 1.27 at ss_1v71_0, 1.57 at ss_1v71_105, 3.70 at ff_1v89_105.
-   This is the design now. At ff_1v89_105 the filter without leads has Q = 3.2 and any
+   At ff_1v89_105 the filter without leads has Q = 3.2 and any
    lead raises it, which the simple lag-and-lead picture does not explain; the z mirrors
    and their cascodes there are close to triode.
+
+5. Capacitors 12% smaller (0.46 pF units) for f0 at code 15, with the leads lengthened to
+   225 Ohm and the loop bias filters added: 2.18 at tt, 1.20 at ss_1v71_0, 1.55 at
+   ss_1v71_105, 8.1 at ff_1v89_105 (sign-off run R1 of the README). This is the design now.
 
 **thd_code8 (at most -40 dBc).** The second harmonic dominates, and it grows with the
 signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs 3.5 dB).
@@ -121,13 +132,16 @@ signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs
 2. x stage and z mirrors at 1.5 times the loop current: -30.0 dBc at tt for 30% more
    conveyor current. Not kept.
 3. PMOS z mirror at 8 um (as in q_code8 attempt 4): -31.3 dBc at tt, -34.2 at ss_1v71_0,
-   -31.3 at ss_1v71_105, -31.6 at ff_1v89_105. With the whole filter at 1.5 times I0
+   -31.3 at ss_1v71_105, -31.6 at ff_1v89_105. The smaller capacitors of q_code8 attempt 5
+   gave some of it back: -23.5 to -35.3 dBc in run R1. With the whole filter at 1.5 times I0
    the core alone reached -36.9 dBc, which the power row cannot afford at code 15.
 
-**f0_code15 (at least 100 MHz, 3 sigma).** Nominal f0(15) is 157 MHz at tt, 97 MHz at
-ss_1v71_0 and 102 MHz at ss_1v71_105. At 1.71 V the loop's PMOS source (xmp1) leaves
+**f0_code15 (at least 100 MHz, 3 sigma), now met.** With the 0.64 pF units nominal f0(15)
+was 157 MHz at tt, 97 MHz at ss_1v71_0 and 102 MHz at ss_1v71_105. At 1.71 V the loop's PMOS source (xmp1) leaves
 saturation at code 15.
 1. vcm at 0.5 vdda: 99 MHz at ss_1v71_0.
 2. vcm at 0.47 vdda: 104 MHz at ss_1v71_0 with the 12 um mirror.
 3. 8 um PMOS mirror with vcm at 0.47 vdda: 97 MHz at ss_1v71_0, so the faster mirror
    gave back part of attempt 2.
+4. Capacitor units cut from 0.64 to 0.46 pF, leads lengthened to keep Q(8) at tt: met,
+   105.2 MHz at ss_1v71_0 (3 sigma of 16 samples, run R1).
