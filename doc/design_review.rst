@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working cases by hand. A second reading of the plan added
 five cases, S1 to S5. Each finding below gives the failing case, how much it
 matters, what was done, and the bench or test that shows it now. Figures named
-in the last column are printed by those benches at every corner of the run.
+in the last column are printed by those benches at every corner. Figures in the
+table are schematic figures from the sign-off run A named in the README, except
+where a row says they come from development runs.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +20,8 @@ in the last column are printed by those benches at every corner of the run.
      - Covered by
    * - R1
      - Excess phase of the z mirrors and the x1 node raises Q. At tt, code 8,
-       the loop without compensation gave Q = 8 to 17 in the first
-       transistor runs.
+       the loop without compensation gave Q = 8 to 17 in development runs of
+       the filter core.
      - Blocks q_code8 and loop_damping.
      - A res_high_po lead in series with each capacitor (150 Ohm on C2, four
        such units on C3), and a PMOS z mirror narrowed to 8 um. The lead is
@@ -51,7 +53,7 @@ in the last column are printed by those benches at every corner of the run.
      - Risks thd_code8.
      - The x stage was balanced (NMOS 6 um, PMOS 64 um) after unequal n and p
        transconductance gave a second harmonic of -23 dBc, and the PMOS z
-       mirror made faster. THD is still about -31 dBc. Open.
+       mirror made faster. THD is still -23.5 to -35.3 dBc. Open.
      - ``thd`` bench: x3_peak_over_i03 and thd_bp_code8_db.
    * - R5
      - The x2 and x3 return current into vcm, and vcm recovery after a supply
@@ -68,7 +70,7 @@ in the last column are printed by those benches at every corner of the run.
      - Blocks wakeup_code8.
      - The gate stays on a replica of the input device until about 80 ns after
        the fast-start pulse ends, the boost ratio is set by device counts, and
-       the sink is mirrored from the same bias. Wake-up is 140 to 190 ns.
+       the sink is mirrored from the same bias. Wake-up is 76 to 185 ns.
      - ``wakeup`` bench at every corner.
    * - R7
      - Benches at f0 had no source for f0.

@@ -31,21 +31,21 @@ every corner unless the row names one.
 
 | Row | Limit | Worst figure | Where | Met | View, run |
 |---|---|---|---|---|---|
-| f0 at code 15 | at least 100 MHz | 105.2 MHz | ss_1v71_0, 3 sigma of 16 samples | yes | schematic, R1 |
-| Q at code 8 | 1.6 to 2.4 | 0.92 to 16.3 | ss_1v71_0 and ff_1v89_105, 3 sigma | no | schematic, R1 |
-| input noise at f0, code 8 | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_1v89_105 | yes | schematic, R1 |
-| THD at f0, code 8, 20 mV | at most -40 dBc | -23.5 dBc (-35.3 at best) | ff_1v89_105 | no | schematic, R1 |
-| wake-up, code 8 | at most 300 ns | 185 ns | ss_1v71_105 | yes | schematic, R1 |
-| power-down current | at most 5 uA | 3.77 uA | ff_1v89_105 | yes | schematic, R1 |
-| active power, code 15 | at most 6 mW | 4.11 mW | tt_1v80_27 | yes | schematic, R1 |
-| selectivity, typical | at least 10 dB | 16.0 dB | tt_1v80_27 | yes | schematic, R1 |
-| selectivity, every corner | at least 10 dB | 11.4 dB | ss_1v71_0 | yes | schematic, R1 |
-| loop damping, Q at code 15 | at most 3 | 2.81 | ff_1v89_105 | yes | schematic, R1 |
+| f0 at code 15 | at least 100 MHz | 105.2 MHz | ss_1v71_0, 3 sigma of 16 samples | yes | schematic, run A |
+| Q at code 8 | 1.6 to 2.4 | 0.92 to 16.3 | ss_1v71_0 and ff_1v89_105, 3 sigma | no | schematic, run A |
+| input noise at f0, code 8 | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_1v89_105 | yes | schematic, run A |
+| THD at f0, code 8, 20 mV | at most -40 dBc | -23.5 dBc (-35.3 at best) | ff_1v89_105 | no | schematic, run A |
+| wake-up, code 8 | at most 300 ns | 185 ns | ss_1v71_105 | yes | schematic, run A |
+| power-down current | at most 5 uA | 3.77 uA | ff_1v89_105 | yes | schematic, run A |
+| active power, code 15 | at most 6 mW | 4.11 mW | tt_1v80_27 | yes | schematic, run A |
+| selectivity, typical | at least 10 dB | 16.0 dB | tt_1v80_27 | yes | schematic, run A |
+| selectivity, every corner | at least 10 dB | 11.4 dB | ss_1v71_0 | yes | schematic, run A |
+| loop damping, Q at code 15 | at most 3 | 2.81 | ff_1v89_105 | yes | schematic, run A |
 | model f0, logic bench, reset, flow | | not built yet | | no | |
-| f0 at code 0 (stretch) | at most 20 MHz | 35.4 MHz | tt_1v80_27 | no | schematic, R1 |
-| notch depth (stretch) | at least 30 dB | 2.4 dB | tt_1v80_27 | no | schematic, R1 |
+| f0 at code 0 (stretch) | at most 20 MHz | 35.4 MHz | tt_1v80_27 | no | schematic, run A |
+| notch depth (stretch) | at least 30 dB | 2.4 dB | tt_1v80_27 | no | schematic, run A |
 
-R1 is `signoff run signoff/metquad.toml` on 2026-12-24 (00:11 to 00:22 UTC on
+Run A is `signoff run signoff/metquad.toml` on 2026-12-24 (00:11 to 00:22 UTC on
 2026-12-25), verdict SIGNOFF OPEN, on the commit that adds this table. The
 project also holds three rows of its own: vret shift for a 17 uA offset current
 (5.6 mV worst, limit 10 mV, met), Q at code 0 (3.2 to 15.4 against 1.6 to 2.4,

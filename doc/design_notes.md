@@ -18,6 +18,11 @@ sign-off run, and the design moved on after each.
   mirror's current density, which left the PMOS mirror in triode when hot. They
   now run ten times, and the cascodes are regular-Vt devices so that the input
   cascode of the wide-swing mirror still saturates.
+- **Code-0 z mirrors in triode (Vds margin -240 mV at tt).** The cascode references were
+  low-Vt diodes while the cascodes were regular-Vt, so in weak inversion the cascode
+  sources sat within 20 mV of vdda. The references are regular-Vt now, at seven times the
+  cascodes' density. A plain-diode input with classically biased copies was tried first
+  and gave a z gain of 0.86, because the copies' cascode Vsg moved with the signal.
 - **Q of 8 to 17 without compensation at tt** (conveyor z lag about 12 degrees at
   125 MHz, mostly the PMOS mirror pole). A res_high_po lead in series with each
   capacitor, 150 Ohm on C2 and four units on C3, gives Q(8) = 2.0 at tt.
@@ -96,6 +101,13 @@ sign-off run, and the design moved on after each.
 - **Ring-down Q of 20 for a filter of Q 1.2.** A step kick left the input
   high-pass settling under the ring. The kick is now a pulse a quarter period
   wide, and the second window is two periods after the first.
+- **One mismatch sample voided a whole `ac` run.** A code-0 response without a
+  band-pass peak made the post script exit, which dropped q_code8 and f0_code15 of that
+  sample too. The script now withholds only the figures of the code that has no peak.
+- **`make sweep` found no results.** signoff names a run folder after the parsed value
+  (`code_8.0`), not the typed one. The script now looks for both names.
+- **ngspice variable names ran into the text after them** (`$code.txt`, `$conv.$dev`).
+  They are written `{$code}` now.
 - **Lost vectors after `reset` or a new analysis.** ngspice `let` vectors belong to
   the plot where they were made. Values that cross analyses are kept as control
   variables.
@@ -123,7 +135,7 @@ mismatch, on 2026-12-24.
 
 5. Capacitors 12% smaller (0.46 pF units) for f0 at code 15, with the leads lengthened to
    225 Ohm and the loop bias filters added: 2.18 at tt, 1.20 at ss_1v71_0, 1.55 at
-   ss_1v71_105, 8.1 at ff_1v89_105 (sign-off run R1 of the README). This is the design now.
+   ss_1v71_105, 8.1 at ff_1v89_105 (sign-off run A of the README). This is the design now.
 
 **thd_code8 (at most -40 dBc).** The second harmonic dominates, and it grows with the
 signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs 3.5 dB).
@@ -133,7 +145,7 @@ signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs
    conveyor current. Not kept.
 3. PMOS z mirror at 8 um (as in q_code8 attempt 4): -31.3 dBc at tt, -34.2 at ss_1v71_0,
    -31.3 at ss_1v71_105, -31.6 at ff_1v89_105. The smaller capacitors of q_code8 attempt 5
-   gave some of it back: -23.5 to -35.3 dBc in run R1. With the whole filter at 1.5 times I0
+   gave some of it back: -23.5 to -35.3 dBc in run A. With the whole filter at 1.5 times I0
    the core alone reached -36.9 dBc, which the power row cannot afford at code 15.
 
 **f0_code15 (at least 100 MHz, 3 sigma), now met.** With the 0.64 pF units nominal f0(15)
@@ -144,4 +156,4 @@ saturation at code 15.
 3. 8 um PMOS mirror with vcm at 0.47 vdda: 97 MHz at ss_1v71_0, so the faster mirror
    gave back part of attempt 2.
 4. Capacitor units cut from 0.64 to 0.46 pF, leads lengthened to keep Q(8) at tt: met,
-   105.2 MHz at ss_1v71_0 (3 sigma of 16 samples, run R1).
+   105.2 MHz at ss_1v71_0 (3 sigma of 16 samples, run A).
