@@ -1,0 +1,298 @@
+# usage: tclsh scripts/crossings.tcl ?-jobs 1|2? ?-out DIR? ?CONFIG?
+package require csv
+
+set config scripts/crossings.toml
+set folder build/crossings
+set jobs 2
+set record results/crossings.csv
+set benches {ac dac vret pd wakeup}
+set optional {adc_comp}
+
+while {[llength $argv]} {
+    set argv [lassign $argv word]
+    switch -- $word {
+        -jobs { set argv [lassign $argv jobs] }
+        -out { set argv [lassign $argv folder] }
+        default { set config $word }
+    }
+}
+if {$jobs ni {1 2}} {
+    puts stderr "crossings: -jobs is 1 or 2"
+    exit 2
+}
+
+# CONFIGURATION
+# Only the subset of TOML that the configurations use: tables, arrays of tables,
+# one-line values and arrays over several lines. Included files are read in turn.
+proc depth {text} {
+    regsub -all {"(?:[^"\\]|\\.)*"} $text {} text
+    expr {[regexp -all {\[} $text] - [regexp -all {\]} $text]}
+}
+
+proc value {text} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"} $text -> string]} {
+        return $string
+    }
+    regsub {\s*#.*$} $text {} text
+    if {[string index $text 0] eq "\["} {
+        return [regexp -all -inline {[^\[\]",\s]+} $text]
+    }
+    return $text
+}
+
+proc tables {path} {
+    if {![file readable $path]} {
+        error "crossings: cannot read $path"
+    }
+    set stream [open $path]
+    set lines [split [read $stream] \n]
+    close $stream
+    set found {}
+    set kind top
+    set entry {}
+    set statement ""
+    foreach line $lines {
+        set line [string trim $line]
+        if {$statement eq "" && ($line eq "" || [string index $line 0] eq "#")} {
+            continue
+        }
+        append statement " " $line
+        if {[depth $statement] > 0} {
+            continue
+        }
+        set line [string trim $statement]
+        set statement ""
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
+            lappend found [list $kind $path $entry]
+            set kind $name
+            set entry {}
+        } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key text]} {
+            dict set entry $key [value $text]
+        } else {
+            error "crossings: $path: cannot read '$line'"
+        }
+    }
+    if {$statement ne ""} {
+        error "crossings: $path ends inside an array"
+    }
+    lappend found [list $kind $path $entry]
+    set all {}
+    foreach table $found {
+        lassign $table kind file entry
+        if {$kind eq "top" && [dict exists $entry include]} {
+            foreach included [dict get $entry include] {
+                lappend all {*}[tables $included]
+            }
+        }
+        lappend all $table
+    }
+    return $all
+}
+
+set corners {}
+set defined {}
+set rows {}
+foreach table [tables $config] {
+    lassign $table kind file entry
+    switch -- $kind {
+        corner {
+            if {![string match *.limits.toml $file]} {
+                lappend corners [dict get $entry name]
+            }
+        }
+        bench {
+            lappend defined [dict get $entry name]
+        }
+        spec {
+            dict set entry locked [string match *.limits.toml $file]
+            lappend rows $entry
+        }
+    }
+}
+if {[llength $corners] == 0} {
+    puts stderr "crossings: $config adds no corner to the locked ones"
+    exit 2
+}
+
+# RUNS
+set queue {}
+set skipped {}
+foreach corner $corners {
+    foreach bench [concat $benches $optional] {
+        if {$bench in $defined} {
+            lappend queue [list $bench $corner]
+        } elseif {$bench in $optional} {
+            lappend skipped [list $bench $corner "not run: $config has no $bench bench"]
+        } else {
+            lappend skipped [list $bench $corner "failed: $config has no $bench bench"]
+        }
+    }
+}
+foreach bench $optional {
+    if {$bench ni $defined} {
+        puts "crossings: $bench is not a bench of $config, so it is not run"
+    }
+}
+
+file mkdir $folder
+set running 0
+set results {}
+
+proc launch {bench corner} {
+    global config folder running pipes
+    set out [file join $folder $bench-$corner]
+    set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out]
+    puts [join $command]
+    set pipe [open "|$command 2>@1" r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list collect $pipe]
+    dict set pipes $pipe [dict create bench $bench corner $corner text ""]
+    incr running
+}
+
+proc collect {pipe} {
+    global pipes running results folder done
+    dict with pipes $pipe {
+        append text [read $pipe]
+    }
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe}]
+    set run [dict get $pipes $pipe]
+    dict unset pipes $pipe
+    dict set run failed $failed
+    set log [open [file join $folder [dict get $run bench]-[dict get $run corner].log] w]
+    puts -nonewline $log [dict get $run text]
+    close $log
+    lappend results $run
+    incr running -1
+    set done 1
+}
+
+set pipes {}
+while {[llength $queue] || $running} {
+    while {[llength $queue] && $running < $jobs} {
+        set queue [lassign $queue next]
+        launch {*}$next
+    }
+    vwait done
+}
+
+# VERDICTS
+# Only signoff judges a row. Rows with samples get no verdict at --samples 0, so
+# their nominal figure is recorded in a column of its own, unjudged.
+proc bounds {row} {
+    set words {}
+    if {[dict exists $row min]} { lappend words "at least [dict get $row min]" }
+    if {[dict exists $row max]} { lappend words "at most [dict get $row max]" }
+    return [join $words ", "]
+}
+
+proc verdict {row figures judged} {
+    set name [dict get $row name]
+    set figure [lindex [split [dict get $row figure] .] 1]
+    set label $name
+    if {![dict get $row locked]} { append label " (project)" }
+    if {[dict exists $row stretch] && [dict get $row stretch]} { append label " (stretch)" }
+    if {![dict exists $figures $figure]} {
+        return [list missing "$label: no $figure printed"]
+    }
+    set number [dict get $figures $figure]
+    if {[dict exists $judged $name]} {
+        set status [dict get $judged $name]
+        if {[string match met* $status]} {
+            return [list met "$label $number"]
+        }
+        return [list missed "$label $number ([bounds $row]), $status"]
+    }
+    return [list unjudged "$label $number"]
+}
+
+set lines {}
+set views {}
+set failures 0
+set misses 0
+foreach run $results {
+    set bench [dict get $run bench]
+    set corner [dict get $run corner]
+    set figures {}
+    set judged {}
+    set message "no output"
+    foreach line [split [dict get $run text] \n] {
+        if {[regexp "^$bench $corner: (.*)\$" $line -> list]} {
+            if {[regexp {^\w+=[^,\s]+(, \w+=[^,\s]+)*$} $list]} {
+                foreach {-> name number} [regexp -all -inline {(\w+)=([^,\s]+)} $list] {
+                    dict set figures $name $number
+                }
+            } else {
+                set message $list
+            }
+        } elseif {[regexp {^row (\w+), ([^:]+):} $line -> name status]} {
+            dict set judged $name $status
+        } elseif {[regexp {^Not a sign-off\. ([^;]+);} $line -> view]} {
+            if {$view ni $views} { lappend views $view }
+        }
+    }
+    # signoff sim also exits non-zero when a row is missed
+    set status ran
+    if {[dict size $figures] == 0} {
+        set status "failed: $message"
+    } elseif {[dict get $run failed] && ![regexp {missed|not measured} [dict values $judged]]} {
+        set status "failed: signoff exited non-zero, see [file join $folder $bench-$corner.log]"
+    }
+    if {$status ne "ran"} {
+        incr failures
+    }
+    set met {}
+    set missed {}
+    set unjudged {}
+    foreach row $rows {
+        if {![string match $bench.* [dict get $row figure]]} {
+            continue
+        }
+        lassign [verdict $row $figures $judged] kind text
+        switch -- $kind {
+            met { lappend met $text }
+            missed { lappend missed $text; incr misses }
+            missing { lappend missed $text; incr failures }
+            unjudged { lappend unjudged $text }
+        }
+    }
+    set printed {}
+    dict for {name number} $figures {
+        lappend printed "$name=$number"
+    }
+    lappend lines [list $bench $corner $status [join $printed " "] [join $met "; "] [join $missed "; "] [join $unjudged "; "]]
+}
+foreach skip $skipped {
+    lassign $skip bench corner status
+    if {[string match failed* $status]} {
+        incr failures
+    }
+    lappend lines [list $bench $corner $status "" "" "" ""]
+}
+
+# RECORD
+set order [concat $benches $optional]
+set lines [lsort -command {apply {{a b} {
+    global order corners
+    set difference [expr {[lsearch $corners [lindex $a 1]] - [lsearch $corners [lindex $b 1]]}]
+    if {$difference} { return $difference }
+    expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}
+}}} $lines]
+
+if {[llength $views] == 0} { set views unknown }
+file mkdir [file dirname $record]
+set stream [open $record w]
+puts $stream "# generated by scripts/crossings.tcl on [clock format [clock seconds] -format %Y-%m-%d] from signoff sim $config BENCH --corner NAME --samples 0, nominal devices; signoff says: [join $views {; }]"
+puts $stream [csv::join {bench corner status figures rows_met rows_missed rows_unjudged}]
+foreach line $lines {
+    puts $stream [csv::join $line]
+}
+close $stream
+
+puts "crossings: [llength $lines] runs in $record, $failures failed runs or missing figures, $misses rows missed"
+exit [expr {$failures > 0}]
