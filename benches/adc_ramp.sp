@@ -15,8 +15,8 @@ vpd pd_drive 0 0
 rpd pd_drive pd 1k
 
 * INPUT
-* The filter drives a current into in. The ramp spans +-250 uA over 200 clock periods, so
-* every code is sampled two or three times even with the span at its widest corner.
+* The filter drives a current into in. The ramp spans +-250 uA over 200 clock periods, about
+* 0.4 LSB a period, which places each transition within 0.2 LSB.
 iin 0 in pwl(0 -250u 60n -250u {60n + ramp} 250u)
 rsource in 0 100k
 csource in 0 20f
@@ -47,26 +47,10 @@ let i_adc_ma = -i_adc_avg*1e3
 print i_adc_ma
 linearize v(code) v(in) v(xadc.mid)
 let span = v(in) - v(xadc.mid)
-wrdata codes.txt v(code) span
 
-* CODE CHECKS
-let codes = v(code)
-let count = length(codes)
-let seen = vector(64)*0
-let backward = 0
-let previous = 0
-let index = 0
-while index < count
-  let value = floor(codes[index] + 0.5)
-  let seen[value] = 1
-  if value < previous
-    let backward = backward + 1
-  end
-  let previous = value
-  let index = index + 1
-end
-let missing_codes = 64 - 64*mean(seen)
-let backward_steps = backward
-print missing_codes backward_steps
+* meas/adc_linearity.tcl reads this record for DNL, INL and missing codes
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(code) span
 .endc
 .end

@@ -2,6 +2,8 @@
 # Types out cells/adc6.spice: run from the project root as "tclsh cells/adc6.tcl".
 
 set levels 63
+set dummies 3
+set positions [expr {$levels + 2 * $dummies}]
 set here [file dirname [info script]]
 set out [open [file join $here adc6.spice] w]
 
@@ -23,6 +25,13 @@ proc fet {name d g s b model w l nf {note ""}} {
     puts $out $line
 }
 
+proc res {name a b w l {note ""}} {
+    global out
+    set line "$name $a $b vssa sky130_fd_pr__res_high_po w=$w l=$l"
+    if {$note ne ""} { append line " \$ $note" }
+    puts $out $line
+}
+
 set ports [list in clk pd]
 for {set k 0} {$k < $levels} {incr k} { lappend ports th$k }
 lappend ports vdda vssa
@@ -37,56 +46,127 @@ fet xpdinvn pdb pd vssa vssa nfet_01v8 0.5 0.15 1 "minimum inverter, drives gate
 puts $out "\n* MID-SUPPLY"
 fet xdivtop divtop pd vdda vdda pfet_01v8 20 0.15 4 "a few ohms against the 1.2 kOhm halves"
 fet xdivbot divbot pdb vssa vssa nfet_01v8 8 0.15 2 "matches the top switch resistance"
-puts $out "xdivhi divtop mid vssa sky130_fd_pr__res_high_po w=2.85 l=9.5 \$ 1.2 kOhm, so the termination current moves mid by 0.6 V/mA"
-puts $out "xdivlo mid divbot vssa sky130_fd_pr__res_high_po w=2.85 l=9.5 \$ equal to xdivhi"
-puts $out "xterm in mid vssa sky130_fd_pr__res_high_po w=1.41 l=3.13 \$ 1 kOhm termination"
+res xdivhi divtop mid 2.85 9.5 "1.2 kOhm, so the termination current moves mid by 0.6 V/mA"
+res xdivlo mid divbot 2.85 9.5 "equal to xdivhi"
+res xterm in mid 1.41 3.13 "1 kOhm termination"
 fet xdecmidn vssa mid vssa vssa nfet_01v8_lvt 200 4 20 "mid decoupling to vssa"
 fet xdecmidp mid vdda mid vssa nfet_01v8_lvt 200 4 20 "mid decoupling to vdda, so mid follows the supply"
 
 puts $out "\n* BIAS"
 fet xbiassw biasfeed pd vdda vdda pfet_01v8 2 0.15 1 "tens of ohms against 21 kOhm"
-puts $out "xbiasres biasfeed nb vssa sky130_fd_pr__res_high_po w=0.69 l=35 \$ 17 kOhm, 50 uA at tt"
+res xbiasres biasfeed nb 0.69 35 "17 kOhm, 50 uA at tt"
 fet xbiasdio nb nb vssa vssa nfet_01v8 4 1 1 "unit mirror device, 50 uA"
 fet xbiasoff nb pd vssa vssa nfet_01v8 1 0.15 1 "holds the mirror off in power-down"
+fet xrefsink pbias nb vssa vssa nfet_01v8 4 1 1 "one unit, 50 uA"
+fet xrefdio pbias pbias vdda vdda pfet_01v8 8 1 1 "long device for matching to the source copies"
+fet xrefoff pbias pdb vdda vdda pfet_01v8 1 0.15 1 "keeps the sources off in power-down"
+fet xfolsink pfol nb vssa vssa nfet_01v8 4 1 1 "one unit for the follower sources"
+fet xfoldio pfol pfol vdda vdda pfet_01v8 16 1 2 "low density, so the follower sources keep 0.3 V of headroom at ss"
+fet xfoloff pfol pdb vdda vdda pfet_01v8 1 0.15 1 "keeps the follower sources off in power-down"
+fet xncsrc nc pbias vdda vdda pfet_01v8 8 1 1 "one unit into the comparator tail diode"
+fet xncdio nc nc vssa vssa nfet_01v8 20 2 2 "comparator tails copy this at 2.5 uA/um"
+fet xncoff nc pd vssa vssa nfet_01v8 1 0.15 1 "holds the tails off in power-down"
+
+puts $out "\n* COMMON-MODE TARGET"
+puts $out "* The followers are PMOS, whose Vsg moves by 0.3 V over the corners, while the first"
+puts $out "* preamplifier needs its NMOS Vgs plus tail headroom below the lowest tap. The target is"
+puts $out "* therefore a copy of that Vgs on 0.45 V, and the loop below holds the replica follower on it."
+fet xvtsrc ncas pbias vdda vdda pfet_01v8 8 1 1 "one unit"
+res xcasres ncas vt 1 29.6 "10 kOhm, cascode gates 0.5 V above vt"
+fet xvtdio vt vt vtres vssa nfet_01v8 48 0.6 4 "first-stage input device at its density"
+res xvtres vtres vssa 1 26.5 "9 kOhm, 0.45 V of tail headroom"
+
+puts $out "\n* LEVEL-SHIFT LOOP"
+puts $out "* The replica follower works at the main follower's density, and its gate hangs on mid"
+puts $out "* through ten times the main shift resistor, so a tenth of the shift current gives the same"
+puts $out "* drop. The loop amplifier sets that current until the replica output sits on vt."
+fet xlooptail looptail nb vssa vssa nfet_01v8 2 1 1 "half a unit"
+fet xloopvt ctl vt looptail vssa nfet_01v8 2 1 1 "output side"
+fet xlooprep loopdio srep looptail vssa nfet_01v8 2 1 1 "matched to xloopvt"
+fet xloopdio loopdio loopdio vdda vdda pfet_01v8 2 1 1 "mirror load"
+fet xloopmir ctl loopdio vdda vdda pfet_01v8 2 1 1 "matched to xloopdio"
+puts $out "xloopcap ctl vssa sky130_fd_pr__cap_mim_m3_1 w=32 l=32 \$ 2 pF, dominant pole of the loop"
+fet xctloff ctl pd vssa vssa nfet_01v8 1 0.15 1 "holds the shift sinks off in power-down"
+res xshiftrep mid grep 1 60.5 "20 kOhm, ten times xshift"
+fet xsinkrep grep ctl vssa vssa nfet_01v8 4 1 1 "a tenth of the main sink"
+fet xrepsrc srep pfol vdda vdda pfet_01v8 48 1 6 "3 units, 150 uA"
+fet xrep vssa grep srep srep pfet_01v8_lvt 24 0.35 2 "a tenth of the main follower"
+
+puts $out "\n* INPUT BUFFER"
+puts $out "* The shift current leaves in through xshift and is put back by xinject, so the filter"
+puts $out "* output keeps its mid-supply level. xinjmid does the same for the tenths drawn from mid."
+res xshift in gate 1 5 "2 kOhm, pole with the follower gate above 1 GHz"
+fet xsink gate ctl vssa vssa nfet_01v8 40 1 10 "50 to 200 uA of shift current over the corners, fingers as wide as the tenth copies"
+fet xinjsink injdio ctl vssa vssa nfet_01v8 40 1 10 "copy of xsink"
+fet xinjdio injdio injdio vdda vdda pfet_01v8_lvt 20 0.5 2 "low Vt, so xinjsink keeps its saturation at ss and 0 C"
+fet xinject in injdio vdda vdda pfet_01v8_lvt 20 0.5 2 "matched to xinjdio, one drain finger on in"
+fet xinjmid mid injdio vdda vdda pfet_01v8_lvt 6 0.5 1 "returns the three tenths that the replica and the references take from mid"
+fet xbufsrc buf pfol vdda vdda pfet_01v8 480 1 48 "30 units, 1.5 mA"
+fet xbuf vssa gate buf buf pfet_01v8_lvt 240 0.35 24 "drives the comparator bank up to 180 MHz"
 
 puts $out "\n* LADDER REFERENCES"
-puts $out "* The termination current moves mid, so the references hang on mid by a floating 50 uA"
-puts $out "* instead of sitting on a divider. A source and a sink of equal size keep the net current"
-puts $out "* into mid near zero, and the reference caps return to mid to keep the pair tracking at f0."
-fet xrefsink pbias nb vssa vssa nfet_01v8 4 1 1 "one unit, 50 uA"
-fet xrefdio pbias pbias vdda vdda pfet_01v8 8 1 1 "long device for matching to the source copy"
+puts $out "* The references hang on mid by a floating 50 uA, and each has its own shift resistor, less"
+puts $out "* its reference resistor, so that a tenth of the shift current gives the same drop as in the"
+puts $out "* input path."
 fet xrefsource refhi pbias vdda vdda pfet_01v8 8 1 1 "50 uA into the upper reference"
 fet xrefsinklo reflo nb vssa vssa nfet_01v8 4 1 1 "50 uA out of the lower reference"
-puts $out "xrefhi refhi mid vssa sky130_fd_pr__res_high_po w=1 l=11.4 \$ 4 kOhm, 0.2 V at 50 uA"
-puts $out "xreflo mid reflo vssa sky130_fd_pr__res_high_po w=1 l=11.4 \$ equal to xrefhi"
+res xrefhi refhi mid 1 13.3 "4.7 kOhm, the 70-unit ladder at 6.25 mV a step at tt"
+res xreflo mid reflo 1 13.3 "equal to xrefhi"
 puts $out "xcrefhi refhi mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15 \$ 0.46 pF, holds the reference against buffer kick"
 puts $out "xcreflo reflo mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15 \$ equal to xcrefhi"
-fet xrefoff pbias pdb vdda vdda pfet_01v8 1 0.15 1 "keeps the source off in power-down"
-
-puts $out "\n* INPUT BUFFER AND REPLICAS"
-puts $out "* Native followers keep the comparator common mode near mid, where the input pairs have"
-puts $out "* overdrive at ss and 0 C. The replica sinks are trimmed by the 0.28 mA ladder current so"
-puts $out "* that every follower runs at the same current density."
-fet xbuf vdda in buf vssa nfet_03v3_nvt 120 0.5 12 "1.5 mA, drives the comparator bank up to 180 MHz"
-fet xbufsink buf nb vssa vssa nfet_01v8 120 1 12 "30 units"
-fet xrephi vdda refhi ladtop vssa nfet_03v3_nvt 40 0.5 4 "buffer current density at 0.5 mA"
-fet xrephisink ladtop nb vssa vssa nfet_01v8 18 1 2 "10 units less the ladder current"
-fet xreplo vdda reflo ladbot vssa nfet_03v3_nvt 40 0.5 4 "as xrephi"
-fet xreplosink ladbot nb vssa vssa nfet_01v8 62 1 6 "10 units plus the ladder current"
+res xshifthi refhi gatehi 1 46 "15.3 kOhm, with xrefhi ten times xshift"
+res xshiftlo reflo gatelo 1 46 "equal to xshifthi"
+fet xsinkhi gatehi ctl vssa vssa nfet_01v8 4 1 1 "a tenth of the main sink"
+fet xsinklo gatelo ctl vssa vssa nfet_01v8 4 1 1 "a tenth of the main sink"
+puts $out "xcgatehi gatehi mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15 \$ 0.46 pF, holds the follower gate against ladder kick"
+puts $out "xcgatelo gatelo mid sky130_fd_pr__cap_mim_m3_1 w=15 l=15 \$ equal to xcgatehi"
+puts $out "* The ladder current flows from ladtop to ladbot, so the upper source carries it on top of"
+puts $out "* the follower current and the lower one carries the follower current less it."
+fet xladhisrc ladtop pfol vdda vdda pfet_01v8 272 1 34 "17 units: 10 for the follower, 7 for the ladder"
+fet xladhi vssa gatehi ladtop ladtop pfet_01v8_lvt 80 0.35 8 "a third of xbuf at 0.5 mA"
+fet xladlosrc ladbot pfol vdda vdda pfet_01v8 48 1 6 "3 units: the ladder brings 7 more"
+fet xladlo vssa gatelo ladbot ladbot pfet_01v8_lvt 80 0.35 8 "as xladhi"
 
 puts $out "\n* LADDER"
+set units [expr {$positions + 1}]
 set taps [list ladbot]
-for {set k 1} {$k < $levels + 1} {incr k} { lappend taps tap$k }
+for {set k 1} {$k < $units} {incr k} { lappend taps tap$k }
 lappend taps ladtop
-for {set k 0} {$k < $levels + 1} {incr k} {
+for {set k 0} {$k < $units} {incr k} {
     set line "xlad$k [lindex $taps $k] [lindex $taps [expr {$k + 1}]] vssa sky130_fd_pr__res_high_po w=32 l=0.5"
     append line " \$ 16 Ohm unit, so the input coupled through the comparator gates barely moves a tap"
     puts $out $line
 }
 
+puts $out "\n* TAP DECOUPLING"
+puts $out "* Each first-stage pair couples the input into its tap. A capacitor from every tap to mid keeps"
+puts $out "* that share small at 180 MHz, where the ladder alone let the taps follow the input. The"
+puts $out "* capacitors return to mid, because the references follow mid at low frequencies."
+for {set k 1} {$k < $units} {incr k} {
+    puts $out "xdectap$k tap$k mid sky130_fd_pr__cap_mim_m3_1 w=22 l=22 \$ 1 pF"
+}
+
 puts $out "\n* COMPARATORS"
-for {set k 0} {$k < $levels} {incr k} {
-    puts $out "xcomp$k buf tap[expr {$k + 1}] clk th$k thb$k vdda vssa adc_comp"
+puts $out "* Three clocked dummies at each end carry the averaging network past the first and last"
+puts $out "* thresholds, on taps that extend the ladder."
+for {set j 1} {$j <= $positions} {incr j} {
+    set k [expr {$j - 1 - $dummies}]
+    if {$k >= 0 && $k < $levels} {
+        puts $out "xcomp$k buf tap$j clk th$k thb$k a1p$j a1m$j a2p$j a2m$j nc ncas vdda vssa adc_comp"
+    } else {
+        puts $out "xdummy$j buf tap$j clk dq$j dqb$j a1p$j a1m$j a2p$j a2m$j nc ncas vdda vssa adc_comp"
+    }
+}
+
+puts $out "\n* AVERAGING"
+for {set j 1} {$j < $positions} {incr j} {
+    set next [expr {$j + 1}]
+    foreach node {a1p a1m} {
+        res x$node$j $node$j $node$next 1 4.65 "1.9 kOhm, an eighth of the first-stage load"
+    }
+    foreach node {a2p a2m} {
+        res x$node$j $node$j $node$next 1 12.4 "4.4 kOhm, a quarter of the second-stage load"
+    }
 }
 
 puts $out "\n* WIRE ESTIMATES"
