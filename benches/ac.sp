@@ -6,11 +6,10 @@ vsense sense_drive 0 dc 0.9 ac 1 pulse(0.9 0.92 5n 100p 100p 1n 1)
 rsense sense_drive vsense 50
 vpd pd 0 0
 
-xdut vsense code3 code2 code1 code0 iref pd hp bp lp notch vdda 0 metquad
+xdut vsense code3 code2 code1 code0 iref pd hp bp lp vdda 0 metquad
 xloadhp hp mid 0 adc_load
 xloadbp bp mid 0 adc_load
 xloadlp lp mid 0 adc_load
-xloadnotch notch mid 0 adc_load
 
 .control
 set wr_singlescale
@@ -19,44 +18,6 @@ set wr_vecnames
 foreach code 0 8 15
   alterparam code = $code
   reset
-
-  * smallest Vds - Vdsat over the conveyor stacks, diodes left out
-  op
-  let margin = 1
-  foreach conv xconv1 xconv2 xconv3
-    foreach dev xmp1 xm2 xm4 xmpa xmpb2 xmpc
-      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-      if m < margin
-        let margin = m
-        set tightest = {$conv}.{$dev}
-      end
-    end
-    foreach dev xmpdc xmpac xmpbc xmpcc
-      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
-      if m < margin
-        let margin = m
-        set tightest = {$conv}.{$dev}
-      end
-    end
-    foreach dev xmndc xmnac xmnbc xmncc
-      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-      if m < margin
-        let margin = m
-        set tightest = {$conv}.{$dev}
-      end
-    end
-    foreach dev xmn2 xm3 xmna xmnb2 xmnc
-      let m = @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xcore.{$conv}.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-      if m < margin
-        let margin = m
-        set tightest = {$conv}.{$dev}
-      end
-    end
-  end
-  let vds_margin_code{$code}_mv = margin*1000
-  print vds_margin_code{$code}_mv
-  echo "tightest device at code $code: $tightest"
-
   ac dec 50 1meg 2g
   let bp = mag(v(bp)-v(mid))
   wrdata ac_code{$code}.txt bp

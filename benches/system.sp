@@ -12,10 +12,9 @@ vlow tone_low 0 dc 0 sin(0 0.02 {low_hz})
 rsense sense_drive vsense 50
 vpd pd 0 0
 
-xdut vsense code3 code2 code1 code0 iref pd hp bp lp notch vdda 0 metquad
+xdut vsense code3 code2 code1 code0 iref pd hp bp lp vdda 0 metquad
 xloadhp hp mid 0 adc_load
 xloadlp lp mid 0 adc_load
-xloadnotch notch mid 0 adc_load
 
 * FLASH ADC
 * bp drives the ADC alone, since adc6 holds its own termination. The ADC has its own supply

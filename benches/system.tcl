@@ -1,32 +1,9 @@
 # Command bench: the system deck runs twice, AC then transient, because an Icarus
 # co-simulation can start only once in an ngspice process.
 set root [pwd]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-    if {![info exists ::env($name)]} {
-        puts stderr "system: $name is not set; run this through signoff"
-        exit 2
-    }
-}
+source [file join [file dirname [info script]] command.tcl]
+need_signoff system
 set folder $::env(SIGNOFF_DIR)
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# The leaf cells come from signoff's netlist, so their .include lines are dropped
-# from the levels above them and from the deck.
-proc without_includes {text} {
-    join [lsearch -all -inline -not -regexp [split $text \n] {^\s*\.include}] \n
-}
 
 proc run_ngspice {deck log} {
     if {[catch {exec ngspice -b $deck >& $log}]} {
@@ -49,7 +26,6 @@ set circuit [string map [list {$ROOT} $root] $circuit]
 set netlist [join [list \
     ".include $::env(SIGNOFF_HEADER)" \
     ".include $::env(SIGNOFF_NETLIST)" \
-    [without_includes [slurp cells/fcore.spice]] \
     [without_includes [slurp cells/metquad.spice]] \
     [without_includes [slurp cells/adc6.spice]] \
     [slurp benches/rig.spice] \

@@ -13,11 +13,10 @@ rpd pd_drive pd 1k
 vsense sense_drive 0 dc 0.9 ac 1 sin(0.9 0.02 100meg)
 rsense sense_drive vsense 50
 
-xdut vsense code3 code2 code1 code0 iref pd hp bp lp notch vdda_pin 0 metquad
+xdut vsense code3 code2 code1 code0 iref pd hp bp lp vdda_pin 0 metquad
 xloadhp hp mid 0 adc_load
 xloadbp bp mid 0 adc_load
 xloadlp lp mid 0 adc_load
-xloadnotch notch mid 0 adc_load
 
 .control
 set wr_singlescale

@@ -1,4 +1,4 @@
-.subckt cccii y x za zb zc ibias pd vdda vssa
+.subckt cccii y x pdg vcp ndg vcn ibias pd vdda vssa
 
 * POWER-DOWN LOGIC
 xpdp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
@@ -37,25 +37,13 @@ xm2 nodeb nodeb y y sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28
 xm3 pdg nodea x x sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.2 pd=6.58 $ copies xm1, Rx = 1/(gm3 + gm4)
 xm4 ndg nodeb x x sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.3 $ copies xm2
 
-* PMOS Z MIRROR
+* PMOS MIRROR DIODE
 xmpd pdm pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ narrow for the mirror pole, and its larger Vsg leaves the input cascode more room when hot
-xmpdc pdg vcp pdm pdm sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ regular Vt, so the input cascode stays saturated above the low-Vt mirror
-xmpa pma pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ as xmpd, a unit copy for z
-xmpac za vcp pma pma sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ as xmpdc
-xmpb2 pmb pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ as xmpd, a unit copy for z
-xmpbc zb vcp pmb pmb sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ as xmpdc
-xmpc pmc pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ as xmpd, a unit copy for z
-xmpcc zc vcp pmc pmc sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ as xmpdc
+xmpdc pdg vcp pdm vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ regular Vt, so the input cascode stays saturated above the low-Vt mirror
 
-* NMOS Z MIRROR
+* NMOS MIRROR DIODE
 xmnd nmd ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ shortest, for a mirror pole near 2 GHz; Vgs 0.6 V leaves xm4 0.2 V
-xmndc ndg vcn nmd nmd sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ regular Vt, as xmpdc
-xmna nma ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ as xmnd, a unit copy for z
-xmnac za vcn nma nma sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ as xmndc
-xmnb2 nmb ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ as xmnd, a unit copy for z
-xmnbc zb vcn nmb nmb sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ as xmndc
-xmnc nmc ndg vssa vssa sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ as xmnd, a unit copy for z
-xmncc zc vcn nmc nmc sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ as xmndc
+xmndc ndg vcn nmd vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=2 as=4.64 ad=2.32 ps=33.2 pd=16.6 $ regular Vt, as xmpdc
 
 * POWER-DOWN SWITCHES
 * Two off devices in every branch. The loop gates go to y, the rest to their rails.
@@ -67,15 +55,4 @@ xoffa nodea pd y vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 xoffb nodeb pd y vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, gate line only
 xoffpd pdg pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, gate line only
 xoffnd ndg pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ small, gate line only
-
-* WIRE AND WELL ESTIMATES
-cwy y vssa 12f $ wire estimate, with the xm2 n-well and xm1 p-well
-cwx x vssa 12f $ wire estimate, with the xm4 n-well and xm3 p-well
-cwpdg pdg vssa 6f $ wire estimate
-cwndg ndg vssa 4f $ wire estimate
-cwa nodea vssa 3f $ wire estimate
-cwb nodeb vssa 3f $ wire estimate
-cwza za vssa 5f $ wire estimate
-cwzb zb vssa 5f $ wire estimate
-cwzc zc vssa 5f $ wire estimate
 .ends cccii

@@ -1,31 +1,54 @@
 .include cccii.spice
+.include zcopy.spice
 
-.subckt fcore xin hp bp lp notch i01 i02 i03 pd vcm vret vdda vssa
+.subckt fcore xin hp bp lp i01 i02 i03 pd vcm vret vdda vssa
 
 * CONVEYORS
 * x1 sums the input, band-pass and low-pass currents, and x2 and x3 return to vret. y1 takes
 * its reference from vret too, because the 1 MOhm vcm divider cannot carry y1's offset current.
-xconv1 vret xin n2 hp notch i01 pd vdda vssa cccii
-xconv2 n2 vret n3 xin bp i02 pd vdda vssa cccii
-xconv3 n3 vret xin lp notch i03 pd vdda vssa cccii
+* Conveyor 1 is two cores in parallel at twice the bias, so it carries Q times the input at
+* the density of the others.
+xconv1a vret xin pdg1 vcp1 ndg1 vcn1 i01 pd vdda vssa cccii
+xconv1b vret xin pdg1 vcp1 ndg1 vcn1 i01 pd vdda vssa cccii
+xconv2 n2 vret pdg2 vcp2 ndg2 vcn2 i02 pd vdda vssa cccii
+xconv3 n3 vret pdg3 vcp3 ndg3 vcn3 i03 pd vdda vssa cccii
+
+* Z COPIES
+* Every copy is a direct copy of the current leaving its x port, so the loop signs
+* need no inverting mirror.
+xz1c2a n2 pdg1 vcp1 ndg1 vcn1 vdda vssa zcopy
+xz1c2b n2 pdg1 vcp1 ndg1 vcn1 vdda vssa zcopy
+xz1hpa hp pdg1 vcp1 ndg1 vcn1 vdda vssa zcopy
+xz1hpb hp pdg1 vcp1 ndg1 vcn1 vdda vssa zcopy
+xz2c3 n3 pdg2 vcp2 ndg2 vcn2 vdda vssa zcopy
+xz2x1 xin pdg2 vcp2 ndg2 vcn2 vdda vssa zcopy
+xz2bp bp pdg2 vcp2 ndg2 vcn2 vdda vssa zcopy
+xz3x1 xin pdg3 vcp3 ndg3 vcn3 vdda vssa zcopy
+xz3lp lp pdg3 vcp3 ndg3 vcn3 vdda vssa zcopy
 
 * INTEGRATING CAPACITORS
-* Five equal MIM units, C2 on four and a trim, C3 on one, for C2 = 4 C3 on the node totals.
-xc2a c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit, 0.46 pF
-xc2b c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit
-xc2c c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit
-xc2d c2top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit
-xc2t c2top vssa sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9 $ trim, 0.20 pF, makes up for the smaller share of parasitics on C2
-xc3a c3top vssa sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ unit
+* Equal MIM units, nine on C2 and two on C3. C3's node carries relatively more of the
+* loop gates, drains and wiring, so 9 to 2 on the MIM gives about 4 to 1 on the node totals.
+xc2u0 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit, 0.22 pF, sized for f0 at code 15 at the slow corners
+xc2u1 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u2 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u3 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u4 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u5 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u6 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u7 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc2u8 c2top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc3u0 c3top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
+xc3u1 c3top vssa sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ unit
 
 * LEAD COMPENSATION
 * A resistor in series with each capacitor puts a zero at 1/(Rt C) that cancels the lag of
 * the z mirrors at f0. R3 is four R2 units so both zeros sit at the same frequency.
-xlead2 n2 c2top vssa sky130_fd_pr__res_high_po w=6 l=3.1 $ 225 Ohm, Q(8) = 2 at tt
-xlead3a n3 lead3a vssa sky130_fd_pr__res_high_po w=6 l=3.1 $ R2 unit, four in series make R3
-xlead3b lead3a lead3b vssa sky130_fd_pr__res_high_po w=6 l=3.1 $ R2 unit
-xlead3c lead3b lead3c vssa sky130_fd_pr__res_high_po w=6 l=3.1 $ R2 unit
-xlead3d lead3c c3top vssa sky130_fd_pr__res_high_po w=6 l=3.1 $ R2 unit
+xlead2 n2 c2top vssa sky130_fd_pr__res_high_po w=5.73 l=3.7 $ about 280 Ohm, set on the extracted core: Q(8) near 2 at tt, the code-15 ring at ff_1v89_105 under 3; the widest drawn width
+xlead3a n3 lead3a vssa sky130_fd_pr__res_high_po w=5.73 l=3.7 $ R2 unit, four in series make R3
+xlead3b lead3a lead3b vssa sky130_fd_pr__res_high_po w=5.73 l=3.7 $ R2 unit
+xlead3c lead3b lead3c vssa sky130_fd_pr__res_high_po w=5.73 l=3.7 $ R2 unit
+xlead3d lead3c c3top vssa sky130_fd_pr__res_high_po w=5.73 l=3.7 $ R2 unit
 
 * HOLD SWITCHES
 * In power-down the capacitors are tied to vcm, which pd_ctrl holds at vssa then, so every
@@ -41,12 +64,4 @@ xhn2n n2 pd vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 
 xhn2p n2 pdb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xh2n
 xhn3n n3 pd vcm vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xh2n
 xhn3p n3 pdb vcm vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as xh2n
-
-* WIRE ESTIMATES
-cwn2 n2 vssa 15f $ wire estimate
-cwn3 n3 vssa 15f $ wire estimate
-cwc2 c2top vssa 10f $ wire estimate
-cwc3 c3top vssa 5f $ wire estimate
-cwxin xin vssa 15f $ wire estimate
-cwnotch notch vssa 10f $ wire estimate
 .ends fcore

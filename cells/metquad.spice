@@ -3,11 +3,11 @@
 .include gm_in.spice
 .include fcore.spice
 
-.subckt metquad vsense code3 code2 code1 code0 iref pd hp bp lp notch vdda vssa
+.subckt metquad vsense code3 code2 code1 code0 iref pd hp bp lp vdda vssa
 xbias iref code3 code2 code1 code0 fast pd i01 i02 i03 igm vdda vssa bias_dac
 xpower pd vcm vret fast vdda vssa pd_ctrl
 xinput vsense xin igm fast pd vdda vssa gm_in
-xcore xin hp bp lp notch i01 i02 i03 pd vcm vret vdda vssa fcore
+xcore xin hp bp lp i01 i02 i03 pd vcm vret vdda vssa fcore
 
 * wire estimates between the blocks
 cwxin xin vssa 6f

@@ -68,14 +68,29 @@ xmbnpd nbias pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 
 * VRET FOLLOWER
 xmsrc up pbias biastop biastop sky130_fd_pr__pfet_01v8_lvt w=6 l=2 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ 1.5 times the bias branch, for Rout under 500 Ohm at ss 0 C
-xmp1 vssa vcm up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ narrow, so its Vsg matches the xmn2 Vgs and vret sits on vcm
-xmn1 vdda vcm down vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=9.16 pd=0.58 $ weak inversion, so down sits one small Vgs under vcm
+xmp1 vssa ctrl up vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ narrow, so its Vsg matches the xmn2 Vgs and vret sits on vcm
+xmn1 vdda ctrl down vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=9.16 pd=0.58 $ weak inversion, so down sits one small Vgs under vcm
 xmsink down nbias vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 1.5 times the bias branch
 xmn2 vdda up vret vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 as=14.5 ad=11.6 ps=20.9 pd=2.32 $ about 110 uA at tt, Rout near 220 Ohm
 xmp2 vssa down vret vdda sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 as=14.5 ad=11.6 ps=20.9 pd=2.32 $ matches xmn2 for class AB
 xmupd up pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ output pair off
 xmdnpd down pdb vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ output pair off
 cwvret vret vssa 20f $ wire estimate
+
+* VRET TRIM
+* The level shifters and the output pair mix PMOS and NMOS, so vret sits up to 0.12 V off
+* vcm at the skewed corners. An OTA servoes a 1/10 replica of the output pair onto vcm
+* through the shifters' common gate; the real pair follows the replica.
+xmn2r vdda up outr vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ one finger of xmn2
+xmp2r vssa down outr vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.6 pd=16.6 $ one finger of xmp2
+xmot ottail pbias biastop biastop sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ tail, about 10 uA
+xmoa oa vcm ottail ottail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ input pair
+xmob ctrl outr ottail ottail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ input pair
+xmoma oa oa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load
+xmomb ctrl oa vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ mirror load
+xcctl vssa ctrl vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ about 1 pF, unity gain near 20 MHz
+xctrlf ctrl fast vcm vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ presets ctrl to vcm during fast
+xctrlpd ctrl pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ off in power-down
 
 * KEEPER SWITCH
 * Core leakage discharges vret and vcm in power-down at the fast corner, and the

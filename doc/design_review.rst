@@ -3,11 +3,13 @@ Metquad design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working cases by hand. A second reading of the plan added
-five cases, S1 to S5. Each finding below gives the failing case, how much it
-matters, what was done, and the bench or test that shows it now. Figures named
-in the last column are printed by those benches at every corner. Figures in the
-table are schematic figures from the sign-off run A named in the README, except
-where a row says they come from development runs.
+five cases, S1 to S5. The first cut was then measured over five corners and the
+plan read once more, which added R9 to R22. Each finding below gives the failing
+case, how much it matters, what was done, and the bench or test that shows it
+now. Figures named in the last column are printed by those benches at every
+corner. Figures in rows R1 to S5 are schematic figures of the first cut (its
+sign-off run of 2026-12-24); figures in rows R9 to R22 are from run B of the
+README, with the core drawn and extracted, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +83,12 @@ where a row says they come from development runs.
    * - R8
      - f0, Q and noise must be extracted figures.
      - Blocks f0_code15 and q_code8 as specified.
-     - Not built yet: the core is not drawn.
-     - Listed in ``signoff/pending``.
+     - The core is drawn by ``make layout``; the analog configuration checks
+       its DRC and LVS and holds core_f0_code15 on the extracted core, and the
+       models configuration simulates every filter row on it. The schematic
+       figures come from ``make tb VIEW=sch``.
+     - ``signoff/fcore.toml``; the ``[[cell]]`` entry of ``fcore`` in the
+       models configuration.
    * - S1
      - vret is only a capacitor at DC, so a gm_in offset current returning
        through x3 moves vret and both capacitor nodes until the mirrors
@@ -120,3 +126,107 @@ where a row says they come from development runs.
        unless the ringing decays.
      - ``ac`` bench: q_ring_code15, the project row loop_ring, and the
        tests of ``meas/ac.tcl``.
+   * - R9
+     - At ff_1v89_105 the loop holds a limit cycle after a kick at low codes while
+       the AC sweep still shows a peak, so an AC Q proves nothing.
+     - Blocks loop stability.
+     - Every code is kicked at every corner and the largest ring-down Q is
+       reported, withheld if any code does not decay. The core still rings
+       without decay at codes 0 to 3 at ff_1v89_105. Open.
+     - ``ring`` bench: q_ring_worst (row loop_damping_codes) and
+       q_ring_code0 to 15; ``ac`` bench: loop_damping at code 15.
+   * - R10
+     - Q is the small difference of the conveyors' lag and the fixed leads,
+       which follow neither code nor corner.
+     - Blocks q_code8 and q_code0.
+     - The x-stage current, the smallest Vds - Vdsat and each conveyor's lag
+       are printed and held by project rows. A servo-biased conveyor with
+       tracking triode leads held the x current within 13% of I0 and Q near 2
+       at four corners, but not at ff_1v89_105, where the low-Vt PMOS mirrors
+       cannot be kept out of triode; it was not kept (design notes, q_code8
+       attempts 7 to 9). Open.
+     - ``ac`` bench: x_low_over_i0, x_high_over_i0, vds_margin_mv, Q at codes
+       0, 8 and 15; ``conveyor`` bench: lag_worst_deg; ``make sweep``.
+   * - R11
+     - Q at code 8 with 16 samples at tt spans 1.47 to 2.88.
+     - Blocks q_code8 at tt.
+     - Follows R10. Open.
+     - q_code8 with 16 samples at every corner.
+   * - R12
+     - THD comes from the core at speed and follows each conveyor's signal
+       over its bias.
+     - Blocks thd_code8.
+     - Conveyor 1 is two cores at twice I0. Open.
+     - ``thd`` bench: thd_bp_code8_db and x1, x2 and x3 peak current over
+       I0.
+   * - R13
+     - The f0 spread sizes the capacitors at the starved corner, so the other
+       corners run fast.
+     - Drives R10 and R12.
+     - Follows R10: the landed core keeps the first cut's bias. Open.
+     - ``ac`` bench f0 at five corners; ``make sweep``.
+   * - R14
+     - The capacitors must be sized at the slowest corner after the fix.
+     - Blocks f0_code15.
+     - f0_code15 is held with 16 samples at all five corners.
+     - ``ac`` bench, f0_code15_mhz.
+   * - R15
+     - Loop and x devices cannot be matched in Vds within 1.71 V.
+     - Rule 1 had no buildable means.
+     - A replica x stage servoing the loop source was built and measured
+       (0.87 to 1.00 of I0 at tt, ss and fs, development runs) but not kept
+       with the rest of that design (R10). The landed core prints its x
+       current: 0.42 to 2.37 of I0.
+     - ``ac`` bench: x_low_over_i0 and x_high_over_i0 (project rows).
+   * - R16
+     - A triode lead at the capacitor top plate has no headroom.
+     - Blocks q_code8 if the lead cannot be biased.
+     - NMOS leads at the ground return (gate from an I0 replica) and PMOS
+       leads to vdda (gate from a mirror replica) were built; neither tracked
+       ff_1v89_105. The landed core keeps the res_high_po leads. Open.
+     - Q at codes 0, 8 and 15 at every corner.
+   * - R17
+     - The Q window was spent twice, and a trim plate cannot pass LVS against
+       an array of equal units.
+     - Blocks q_code8, extracted.
+     - C2 and C3 are nine and two equal 10.2 um MIM units in common
+       centroid, with no trim plate. On the extracted core the MIM and wiring
+       give 2200 and 582 fF, a ratio of 3.78 before device charge; the ratio
+       is not yet retuned, which is part of q_code8.
+     - The drawn core's LVS in ``signoff/fcore.toml``; ``op`` bench:
+       c2_node_ff, c3_node_ff and c2_over_c3.
+   * - R18
+     - Power at code 15 passes 6 mW with the x stages at I0.
+     - Blocks active_power.
+     - The spare copies of the notch port are gone.
+     - ``power`` bench, p_code15_mw.
+   * - R19
+     - The loop also oscillates at codes 2 to 4 at ff_1v89_105.
+     - Blocks loop_damping_codes.
+     - As R9. Open.
+     - ``ring`` bench at every corner.
+   * - R20
+     - f0 at code 15 collapses at fs_1v71_0.
+     - Blocks f0_code15 at a corner that the first limits did not name.
+     - fs_1v71_0 is a corner of the limits. vret sat 0.12 V below vcm there
+       because its follower shifts by a PMOS Vsg and an NMOS Vgs; an OTA now
+       servoes a replica of the output pair onto vcm. f0(15) at fs_1v71_0 is
+       103 MHz at 3 sigma of 16 samples. The other crossings are run outside
+       CI; two misses there are listed.
+     - Every row at fs_1v71_0; ``make crossings`` into
+       ``results/crossings.csv``.
+   * - R21
+     - The flash comparator's offset is three times its budget.
+     - The ADC's codes are not monotonic.
+     - The comparator is two resistively loaded stages ahead of the latch,
+       averaged with its neighbours, on 1.8 V devices only. Offset at 3 sigma
+       is -2.51 to +2.01 mV at tt_1v80_27 (16 samples), still above LSB/3.
+       DNL 0.29 LSB and INL 1.34 LSB at tt. Open.
+     - ``adc_comp`` bench, offset_mv with 16 samples at tt_1v80_27 and
+       ss_1v71_0; DNL and INL in ``results/``.
+   * - R22
+     - LP and HP tied give a notch of 2.4 dB.
+     - Misses the stretch row notch_depth.
+     - The ``notch`` bench ties LP and HP, as the specification defines the
+       notch. Follows R10. Open.
+     - ``notch`` bench, depth_db (stretch row).

@@ -272,6 +272,27 @@ proc measure::smallest {values} {
     return $best
 }
 
+# Key and value of the largest entry of a dict of numbers. An empty value stands for a
+# case that gave no number, and wins, so that the worst case is never hidden.
+proc measure::largest {values} {
+    if {[dict size $values] == 0} {
+        error "measure: nothing to choose the largest from"
+    }
+    set best {}
+    dict for {name value} $values {
+        if {$value eq ""} {
+            return [list $name {}]
+        }
+        if {![string is double -strict $value]} {
+            error "measure: $name is '$value', not a number"
+        }
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
 # OUTPUT
 
 proc measure::say {name value} {

@@ -19,7 +19,7 @@ catch {
 
 file mkdir results
 set stream [open results/sweep_$corner.csv w]
-puts $stream "# written by scripts/sweep.tcl (make sweep) from signoff sim runs of the sweep bench at $corner, schematic"
+puts $stream "# written by scripts/sweep.tcl (make sweep) from signoff sim runs of the sweep bench at $corner on [clock format [clock seconds] -format %Y-%m-%d], the filter core drawn and extracted, the other blocks on their schematics, nominal devices"
 puts $stream "code,f0_mhz,q,status"
 set missed 0
 foreach code $codes {

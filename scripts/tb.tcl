@@ -13,8 +13,11 @@ switch -- $view {
         lappend command --schematic
     }
     ext {
-        puts stderr "tb: no block is drawn yet, so there is no extracted netlist to simulate"
-        exit 1
+        # Without --schematic signoff simulates the drawn core, extracted from build/layout.
+        if {![file exists build/layout/fcore.gds]} {
+            puts stderr "tb: build/layout/fcore.gds is missing; run make layout first"
+            exit 1
+        }
     }
     default {
         puts stderr "tb: VIEW is sch or ext, not '$view'"

@@ -170,6 +170,26 @@ test smallest-4 {an empty set fails} -body {
     measure::smallest {}
 } -returnCodes error -match glob -result {*nothing*}
 
+test largest-1 {largest of unequal values, first order} -body {
+    measure::largest {c0 1.8 c8 2.9 c15 1.1}
+} -result {c8 2.9}
+
+test largest-2 {largest of unequal values, other order} -body {
+    measure::largest {c15 1.1 c8 2.9 c0 1.8}
+} -result {c8 2.9}
+
+test largest-3 {a case without a number wins} -body {
+    measure::largest {c0 1.8 c3 {} c8 2.9}
+} -result {c3 {}}
+
+test largest-4 {a garbled value fails} -body {
+    measure::largest {c0 1.8 c8 abc}
+} -returnCodes error -match glob -result {*not a number*}
+
+test largest-5 {an empty set fails} -body {
+    measure::largest {}
+} -returnCodes error -match glob -result {*nothing*}
+
 # TABLES
 
 test table-1 {a wrdata file is read by column name} -body {
@@ -354,6 +374,42 @@ test margin-cli-1 {smallest margin, both orders} -body {
 } -result {{smallest margin at xm7
 vds_margin = 0.05} {smallest margin at xm7
 vds_margin = 0.05}}
+
+proc write_kick {code f0 q} {
+    global scratch
+    lassign [ring $f0 $q [expr {8.0 / $f0}] 3201] times values
+    set rows {}
+    foreach t $times v $values {
+        lappend rows [list $t $v]
+    }
+    write_columns [file join $scratch kick_code$code.txt] {time bp} $rows
+    set stream [open [file join $scratch kick_code$code.setup] w]
+    puts $stream "f0 $f0\nearly [expr {1.0 / $f0}]\nlate [expr {3.0 / $f0}]\nwidth [expr {1.2 / $f0}]"
+    close $stream
+}
+
+test ring-cli-1 {the largest ring-down Q over codes, both orders} -body {
+    set results {}
+    foreach qs {{1.5 2.5} {2.5 1.5}} {
+        write_kick 0 20e6 [lindex $qs 0]
+        write_kick 1 40e6 [lindex $qs 1]
+        set text [exec tclsh [file join $scripts ring.tcl] $scratch 0 1]
+        regexp {q_ring_worst = (\S+)} $text -> value
+        lappend results [near $value 2.5 0.1]
+    }
+    set results
+} -result {1 1}
+
+test ring-cli-2 {a code that does not decay withholds the largest} -body {
+    write_kick 0 20e6 2.0
+    write_kick 1 40e6 -4.0
+    set text [exec tclsh [file join $scripts ring.tcl] $scratch 0 1]
+    list [regexp {q_ring_worst =} $text] [regexp {withheld: the ringing at code 1} $text]
+} -result {0 1}
+
+test ring-cli-3 {a missing record fails} -body {
+    exec tclsh [file join $scripts ring.tcl] $scratch 0 5
+} -returnCodes error -match glob -result {*cannot read*}
 
 test notch-cli-1 {an empty record fails} -body {
     exec tclsh [file join $scripts notch.tcl] [file join $cases wrdata_empty.txt] notch depth_db

@@ -8,50 +8,72 @@ three-output current-mode biquad built from three current-controlled
 conveyors (CCCII) and two grounded capacitors. A 4-bit code sets the conveyor
 bias and so f0, while Q stays near sqrt(C2/C3) = 2. The band-pass current
 drives a 6-bit flash ADC through its 1 kOhm termination. One `pd` pin gates
-every bias and holds the capacitors at their operating point.
+every bias and holds the capacitors in a known state. Each conveyor is a core
+(`cccii`: translinear loop, x stage, mirror diodes) with one `zcopy` cell for
+each of its outputs; conveyor 1 is two cores at twice the bias. The filter
+core `fcore` (conveyors, C2 and C3 as nine and two MIM units, leads, hold
+switches) is drawn in Magic and simulated as extracted.
 
 ```
                      +------------------------ bias_dac ------------------------+
- iref 10 uA -------->| I01 = I02 = I03 = (code+1) x 6.5 uA, igm, fast-start     |
+ iref 10 uA -------->| I02 = I03 = (code+1) x 6.5 uA, I01 = 2 I02, igm, fast     |
  code[3:0] --------->+---------------------------+------------------------------+
                                                  | i01 i02 i03      | igm
  vsense --Cin--> gm_in --i_in--> x1 [cccii 1] z --> C2 = y2 [cccii 2] z --> C3 = y3 [cccii 3]
                                  y1 = vret     z --> hp  x2 = vret  z --> bp  x3 = vret z --> lp
                                   ^                                z --+              z --+
                                   +------------------ feedback into x1 --+-----------------+
- pd --> pd_ctrl: vcm divider, vret follower and decap, hold switches, fast one-shot
+ pd --> pd_ctrl: vcm divider, vret follower trimmed onto vcm, decap, fast one-shot
  bp --> adc6 (1 kOhm to its mid-supply, 63 comparators) --> enc6 (RTL) --> dout[5:0]
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from the run
-named in the last column. Limits are the specification's; binding rows hold at
-every corner unless the row names one.
+Limits are the specification's; binding rows hold at every corner unless the
+row names one. The extracted column is run B, the schematic column run C (both
+below); the ADC and the other blocks are schematics in both.
 
-| Row | Limit | Worst figure | Where | Met | View, run |
+| Row | Limit | Extracted core, worst | Schematic, worst | Where (extracted) | Met |
 |---|---|---|---|---|---|
-| f0 at code 15 | at least 100 MHz | 105.2 MHz | ss_1v71_0, 3 sigma of 16 samples | yes | schematic, run A |
-| Q at code 8 | 1.6 to 2.4 | 0.92 to 16.3 | ss_1v71_0 and ff_1v89_105, 3 sigma | no | schematic, run A |
-| input noise at f0, code 8 | at most 20 nV/rtHz | 18.5 nV/rtHz | ff_1v89_105 | yes | schematic, run A |
-| THD at f0, code 8, 20 mV | at most -40 dBc | -23.5 dBc (-35.3 at best) | ff_1v89_105 | no | schematic, run A |
-| wake-up, code 8 | at most 300 ns | 185 ns | ss_1v71_105 | yes | schematic, run A |
-| power-down current | at most 5 uA | 3.77 uA | ff_1v89_105 | yes | schematic, run A |
-| active power, code 15 | at most 6 mW | 4.11 mW | tt_1v80_27 | yes | schematic, run A |
-| selectivity, typical | at least 10 dB | 16.0 dB | tt_1v80_27 | yes | schematic, run A |
-| selectivity, every corner | at least 10 dB | 11.4 dB | ss_1v71_0 | yes | schematic, run A |
-| loop damping, Q at code 15 | at most 3 | 2.81 | ff_1v89_105 | yes | schematic, run A |
-| model f0, logic bench, reset, flow | | not built yet | | no | |
-| f0 at code 0 (stretch) | at most 20 MHz | 35.4 MHz | tt_1v80_27 | no | schematic, run A |
-| notch depth (stretch) | at least 30 dB | 2.4 dB | tt_1v80_27 | no | schematic, run A |
+| f0 at code 15 | at least 100 MHz | 103.0 MHz | 122.0 MHz | fs_1v71_0, 3 sigma of 16 samples | yes |
+| Q at code 8 | 1.6 to 2.4 | 1.08 to 12.4 | 0.73 to 3.19 | ss_1v71_0 and ff_1v89_105, 3 sigma | no |
+| input noise at f0, code 8 | at most 20 nV/rtHz | 17.9 nV/rtHz | 19.3 nV/rtHz | ff_1v89_105 | yes |
+| THD at f0, code 8, 20 mV | at most -40 dBc | -22.1 dBc (-34.4 at best) | -22.7 dBc (-43.2 at best) | fs_1v71_0 | no |
+| wake-up, code 8 | at most 300 ns | 186 ns | 184 ns | ss_1v71_105 | yes |
+| power-down current | at most 5 uA | 4.50 uA | 4.45 uA | ff_1v89_105 | yes |
+| active power, code 15 | at most 6 mW | 4.75 mW | 4.74 mW | tt_1v80_27 | yes |
+| selectivity, typical | at least 10 dB | 15.9 dB | not run | tt_1v80_27 | yes |
+| selectivity, every corner | at least 10 dB | 10.1 dB | not run | ss_1v71_0 | yes |
+| loop damping, Q at code 15 | at most 3 | 2.75 | 1.36 | ff_1v89_105 | yes |
+| loop damping, every code | at most 3 | codes 0 to 3 do not decay | codes 0 to 3 do not decay | ff_1v89_105 | no |
+| model f0, logic bench, reset, flow | | not built yet | | | no |
+| f0 at code 0 (stretch) | at most 20 MHz | 31.7 MHz | 39.9 MHz | tt_1v80_27 | no |
+| notch depth (stretch) | at least 30 dB | 4.8 dB | 2.6 dB | tt_1v80_27 | no |
 
-Run A is `signoff run signoff/metquad.toml` on 2026-12-24 (00:11 to 00:22 UTC on
-2026-12-25), verdict SIGNOFF OPEN, on the commit that adds this table. The
-project also holds three rows of its own: vret shift for a 17 uA offset current
-(5.6 mV worst, limit 10 mV, met), Q at code 0 (3.2 to 15.4 against 1.6 to 2.4,
-not met) and the ring-down Q at code 15 (2.75 worst, limit 3, met). At tt, Q at
-code 8 is 2.18 without mismatch, and `make sweep` gives f0 from 35 MHz (code 0)
-to 232 MHz (code 15) in `results/sweep_tt_1v80_27.csv`.
+Run B is `signoff run signoff/metquad.toml` on 2026-12-25 (06:30 to 06:52 UTC),
+with `fcore` drawn and extracted; it judged the rows above as listed and failed
+only because `signoff/pending` had not yet been brought up to date. Run C is
+`make tb VIEW=sch` at the five corners on 2026-12-25 (07:00 to 07:12 UTC), with
+the benches ac, noise, thd, wakeup and ring, pd at ff_1v89_105 and power at
+tt_1v80_27; the system bench was not run on the schematic. The schematic of the
+core holds no wiring, so its f0 is 15 to 30% above the extracted one, and the
+leads are set for the extracted core. The drawn core alone, `signoff run
+signoff/fcore.toml` on 2026-12-25, passes DRC (Magic and the PDK's KLayout deck),
+LVS, extraction, core_f0_code15 and its planted fault.
+
+The project rows, from run B: vret shift 5.5 mV worst (limit 10 mV, met),
+ring-down Q at code 15 2.70 (limit 3, met), I01 against twice I02 within 0.09%
+(met), and, not met: Q at code 0 (3.1 to 64), the conveyors' x-stage current
+(0.42 to 2.37 of I0 against 0.85 to 1.15), their Vds - Vdsat margin (-143 mV
+against 50 mV), their lag at f0 of code 8 (11 to 18 degrees against 10), and the
+flash ADC's offset (-2.51 to +2.01 mV at 3 sigma against +-2.08 mV), flatness
+(0.968 to 1.13 against 0.97 to 1.08) and input node (200 to 294 fF against
+100 fF). The operating-point bench also reads the extracted capacitor nodes:
+2200 fF on C2 and 582 fF on C3 (MIM and wiring, ratio 3.78). `make adc-ramp` records DNL 0.29 LSB and INL 1.34 LSB at tt_1v80_27 in
+`results/adc_ramp_tt_1v80_27.txt`. `make crossings` runs the shortest bench of
+each block at eleven crossings of the specification's ranges that the corners
+do not name; `results/crossings.csv` holds every figure, and its misses (wake-up
+at sf_1v71_0, power-down current at fs_1v71_105) are on the pending list.
 
 Rows that are not met, and parts not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints at the end of every run.
@@ -59,8 +81,9 @@ in `signoff/pending`, which CI prints at the end of every run.
 ## Use
 
 The project needs the sign-off command `signoff` on the machine, with ngspice,
-Icarus Verilog and tclsh. Only a run whose last line reads SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+Magic, netgen, KLayout, Icarus Verilog and tclsh. Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
+on the pending list.
 
 Set up and run the main job (installs the packages, runs the tests and
 `signoff run` on every configuration, prints the pending list):
@@ -75,24 +98,29 @@ Other targets:
 
 | Target | Does |
 |---|---|
-| `make tb CORNER=ss_1v71_0` | the benches at one corner through `signoff sim` |
+| `make tb CORNER=ss_1v71_0 VIEW=sch` | the benches at one corner through `signoff sim`, on the schematic (`VIEW=ext`: on the extracted core) |
 | `make sweep CODE=0..15 CORNER=tt_1v80_27` | f0 and Q for each code into `results/sweep_CORNER.csv` |
+| `make layout` | draws the filter core `fcore` in Magic into `build/layout/` |
+| `make layout-png` | the layout picture `doc/fcore_layout.png` |
+| `make ext` | DRC, LVS and extraction of the drawn core through `signoff` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the corners do not name, into `results/crossings.csv` |
 | `make cosim` | builds the encoder for ngspice's d_cosim |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 
-`make layout`, `make ext`, `make model` and `make datasheet` are not written
-yet; they are on the pending list.
+`make model` and `make datasheet` are not written yet; they are on the pending
+list.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| `cells/` | one SPICE subcircuit a block; `adc6.spice` is typed out by `adc6.tcl`, and the repeated unit lines of `bias_dac.spice` and `gm_in.spice` were typed out by a short loop that was not kept |
+| `cells/` | one SPICE subcircuit a block; `adc6.spice`, `bias_dac.spice` and `gm_in.spice` are typed out by the Tcl script of the same name beside them (`tclsh cells/NAME.tcl` from the root) |
 | `benches/` | ngspice decks, one a figure group, and the shared bench rig |
 | `meas/` | Tcl measurement scripts run as bench post scripts |
 | `rtl/` | the encoder in SystemVerilog |
-| `scripts/` | the Tcl behind `make tb` and `make sweep` |
+| `layout/` | the Magic script that draws `fcore` and the script of its picture |
+| `scripts/` | the Tcl behind `make tb`, `make sweep` and `make crossings`, and the crossing configuration |
 | `signoff/` | the configuration, its locked limits and the pending list |
 | `tests/` | tcltest tests of the measurement scripts and their inputs |
 | `doc/` | the design review table and the design notes |
-| `results/` | recorded sweeps |
+| `results/` | recorded sweeps, crossings and ADC linearity |

@@ -1,9 +1,9 @@
 # Design notes
 
 Failures met while building Metquad, each with its cause and the fix. Figures
-are from development runs on 2026-12-24 of single blocks or of the named bench
-(`signoff sim`, schematic, no mismatch) at the named corner, not from the
-sign-off run, and the design moved on after each.
+are from development runs on 2026-12-24 and 2026-12-25 of single blocks or of the
+named bench (`signoff sim`, schematic, no mismatch) at the named corner, not from
+the sign-off run, and the design moved on after each.
 
 ## Filter core
 
@@ -46,6 +46,58 @@ sign-off run, and the design moved on after each.
   transconductance 1.8 times the PMOS one, so the class-AB curve was lopsided.
   The stage is now 6 um NMOS against 64 um PMOS.
 
+- **vret 0.12 V low at fs_1v71_0.** The vret follower shifts vcm up by a PMOS Vsg and
+  down by an NMOS Vgs, so at the skewed corner vret sat at 0.68 V against 0.80 V and
+  the PMOS x devices went into triode (f0 at code 15 of 58 MHz). An OTA now servoes a
+  one-finger replica of the output pair onto vcm through the shifters' common gate,
+  preset to vcm during the fast-start pulse: vret is within 10 mV of vcm at the five
+  corners and f0(15) at fs_1v71_0 is 137 MHz.
+- **Spare z copies on the mirror diodes.** The `notch` port had its own copies in
+  conveyors 1 and 3. The conveyor is now a core (`cccii`: loop, x stage, mirror
+  diodes and their bias) and one `zcopy` cell for each output, so every conveyor has
+  exactly the copies that the signal path uses. Conveyor 1 is two cores in parallel
+  at twice I0 with two copies on each output.
+- **An odd-sized trim plate on C2.** It could not be drawn as a common-centroid
+  unit. C2 and C3 are now nine and two equal 10.2 um units.
+
+## Drawn core
+
+`make layout` draws `fcore` in Magic from the schematic with the PDK's device
+generators. Sizes and nets come from the SPICE files by instance name, and only
+placement and the wiring plan are written in `layout/fcore.tcl`. The three conveyors
+and a block with the hold switches and leads sit side by side over one row of global
+tracks, and the capacitor array (C3's units at the centre, C2's around them, a shorted
+dummy at each row end) lies below. Loop pairs are split into halves placed ABBA, with
+the NMOS halves in separate p-wells inside a deep n-well, and mirror diodes, cascodes
+and z copies are interdigitated.
+
+- **Resistor lower end open in LVS.** No via1 had been drawn on that end.
+- **The generators broke with "wrong # args".** A helper named `snap` hid Magic's own
+  `snap` command, which the generators call. It was renamed.
+- **capm.11 in the second capacitor row.** The via stacks sat 0.6 um from the capm of the
+  row above, where 1.34 um is needed. The lane between rows is taller.
+- **met3.3d next to the trim plate.** Bridges between bottom plates now span only where
+  both plates overlap; the trim plate itself is gone (R17).
+- **Wiring three times the estimates.** The first floorplan (blocks top-aligned, spines at
+  each block's edge, a riser from every MIM unit) gave n2 299 fF, n3 266 fF and xin
+  323 fF, and f0(15) of 193 against 233 MHz on the schematic at tt. Bottom-aligned
+  blocks, spines over their pins, shared gate and body bars and bused plates brought
+  these to 122, 108 and 165 fF.
+- **The lead resistors could not be drawn at 6 um.** The PDK's res_high_po comes in
+  fixed widths, so the leads are 5.73 um wide.
+- **Wire estimates failed LVS.** Ideal capacitors in the schematic are refused, so the
+  estimates left `cccii`, `zcopy` and `fcore` once the core was drawn; the models
+  configuration simulates the extracted core.
+- **The extracted core lost 12 to 16% of f0(15) and rang at ff_1v89_105.** Gate lines
+  (pdg, ndg) carry 25 to 70 fF of wiring against 4 to 6 fF estimated, which adds lag,
+  and the capacitor nodes 100 to 160 fF. The leads were lengthened from 2.96 to 3.7 um
+  on the extracted core: f0(15) = 216 MHz at tt and 133 MHz at ss_1v71_0, Q(8) = 2.16
+  at tt and 1.24 at ss_1v71_0, and q_code15 = 2.75 at ff_1v89_105 (`signoff sim ... ac`,
+  nominal, 2026-12-25). At 4.0 um the code-15 ring at ff_1v89_105 fell to 2.51, but
+  selectivity at ss_1v71_0 fell to 10.1 dB against 10.3 dB at 3.7 um.
+- **Device probes do not reach the extracted core.** Its devices are numbered, so the
+  operating-point bench finds each x device and bias diode by the nets it connects.
+
 ## Bias, power-down and input
 
 - **DAC units 4% low.** The reference was scaled by 10/6.5 in width only. Its width is now
@@ -66,6 +118,17 @@ sign-off run, and the design moved on after each.
 - **The low-Vt stacks of gm_in leaked 11 uA in power-down at ff_1v89_105.** High-Vt supply
   headers cut this to 1.3 uA.
 - **Flicker noise of the gm_in sink**: 22 nV/rtHz at 10 MHz with L = 0.5 um, 14 with 1 um.
+- **Conveyor 1 at twice I0.** I01 has two units for each unit of I02 (32 at code 15) and
+  its output switches are twice as wide. The `dac` bench gives I01 within 0.11% of twice
+  I02 over every code at the five corners and the crossings, with 47 to 112 mV across the
+  switches at code 15. The wider switches add 0.08 uA of power-down current at
+  ff_1v89_105.
+- **Wake-up of 491 ns at sf_1v71_0 from a supply ramp** (`make crossings`, 120 ns from
+  the settled power-down state). gm_in's input and gate line sit at 0.08 V after the ramp
+  against 1.36 V when settled, because they hang on the gated supply, which floats in
+  power-down and charges only by leakage. The fast start leaves the input 0.14 V below
+  the gate when the hold ends, and the rest settles through rbias and Cin. Not mended;
+  listed.
 
 ## Flash ADC and encoder
 
@@ -90,6 +153,31 @@ sign-off run, and the design moved on after each.
   system bench is now a command bench that runs the AC deck and the transient deck as two
   ngspice processes on the same netlist.
 
+- **The ADC used 3.3 V native devices.** An NMOS follower cannot replace them, because
+  the lowest input at ss_1v71_0 (0.655 V) is below the Vth of nfet_01v8_lvt. The buffer
+  is now a pfet_01v8_lvt follower with its body on its source, its gate one level shift
+  below the input across a 2 kOhm resistor whose current a mirror returns to `in`. The
+  follower's Vsg moves from 0.46 V (ff_1v89_105) to 0.75 V (ss_1v71_0) at 10 uA/um, so a
+  loop sets the shift current until a tenth-size replica sits on a copy of the first
+  stage's Vgs plus 0.45 V. The references have tenth-size shift paths of their own.
+- **The comparator offset came from the StrongARM.** Driven alone, the old latch measured
+  12.1 mV sigma, and the preamplifier gain near 3 passed most of it. The comparator now
+  has two resistively loaded stages with a DC gain near 27 and a 4/0.3 latch, both
+  stages averaged with their neighbours over a 70-unit ladder with three dummies at each
+  end. 3 sigma is still 2.5 mV at the ADC input (16 samples at tt_1v80_27 and
+  ss_1v71_0), against a DC estimate near 1.5 mV; about 0.5 mV sigma is a dynamic share
+  that was not traced.
+- **The ladder taps followed the input above 25 MHz.** 1 pF from each tap to mid holds
+  them. Returned to vssa instead, the caps raised the 25 MHz gain by 46%, because the
+  references follow mid at low frequencies.
+- **The first pair's Miller capacitance loaded the buffer and the taps.** Cascodes with
+  their gates 0.5 V above the target remove it.
+- **The injector lost about 10% of the shift current at ss_1v71_0.** Its regular-Vt diode
+  needed 1.5 V of Vsg and drove its sink into triode; a low-Vt diode leaves -3 mV.
+- **Open in the ADC:** the tone gain is 0.97 to 1.13 from 25 to 180 MHz, peaking in the
+  follower's gate network, and the input node is 200 to 294 fF at 180 MHz. The ADC draws
+  11.6 mA at tt against 4.7 mA before, and the system bench runs about twice as long.
+
 ## Benches and measurements
 
 - **f0 taken from a bump at 2.7 MHz.** The first zero of the slope was the input
@@ -111,6 +199,21 @@ sign-off run, and the design moved on after each.
 - **Lost vectors after `reset` or a new analysis.** ngspice `let` vectors belong to
   the plot where they were made. Values that cross analyses are kept as control
   variables.
+
+- **`ac lin 2` gave one frequency point.** ngspice returned a single row for a
+  two-point linear sweep, so the lag was taken against itself. The conveyor bench
+  sweeps three points.
+- **A wrong model name kept old values.** An `@m...[vds]` of a device named with
+  another model's suffix failed silently inside a loop and repeated the previous
+  device's numbers in an operating-point dump. Each device list in the `ac` bench
+  is grouped by model, and a failed reference is an ngspice error there.
+- **`set` does not take a `{$name}` suffix.** The per-conveyor bias in the `thd`
+  bench is written out for each conveyor.
+- **Every crossing `ac` run was counted as failed.** `signoff sim` exits non-zero when a
+  row is missed. The crossing script now fails a run only when it prints no figures, or
+  exits non-zero without a missed row.
+- **Sampled rows have no verdict at the crossings.** `signoff sim --samples 0` leaves
+  them out, so their nominal figures are recorded in a column of their own, unjudged.
 
 ## Rows still open, with the attempts made
 
@@ -137,6 +240,41 @@ mismatch, on 2026-12-24.
    225 Ohm and the loop bias filters added: 2.18 at tt, 1.20 at ss_1v71_0, 1.55 at
    ss_1v71_105, 8.1 at ff_1v89_105 (sign-off run A of the README). This is the design now.
 
+The attempts from here on were made on 2026-12-25 against five corners, fs_1v71_0
+included, with the `ac`, `conveyor` and `ring` benches (schematic, nominal devices).
+
+6. The landed core: spare notch copies removed, conveyor 1 as two cores at twice I0,
+   C2 and C3 as nine and two 10.2 um units, vret held on vcm by the new trim, the leads
+   of attempt 5. Q(8) = 1.89 at tt, 1.23 at ss_1v71_0, 1.38 at ss_1v71_105, 1.24 at
+   fs_1v71_0 and 4.97 at ff_1v89_105; each conveyor lags 15 to 18 degrees at f0(8) at
+   tt. Shorter leads (2.6 um) gave 1.95 at tt but 5.0 at ff_1v89_105, so they were not
+   kept.
+7. A servo-biased conveyor by rules 1 to 4 of the plan: a quarter-size replica of the
+   loop and x stage, with its y on vret, compares its x current with the DAC current
+   and sets a loop bias shared by all four cores; a regular-Vt loop source keeps the
+   comparator node low enough at ff_1v89_105; cascode gates come from replicas of the
+   mirror and the cascode; mirrors at higher density (PMOS 24 um, NMOS 48 um), C2 and C3
+   as nine and two 18 um units; NMOS triode leads in each ground return, gated from a
+   diode fed with a copy of the replica's x current. The x current held within 0.87 to
+   1.00 of I0 at tt, ss_1v71_0, ss_1v71_105 and fs_1v71_0 (0.64 to 1.00 at
+   ff_1v89_105), and the lag fell to 10 to 13 degrees at tt. With 500 um leads Q(8) =
+   2.40 at tt, 2.08 at ss_1v71_105, 1.53 at ss_1v71_0 and 2.21 at fs_1v71_0, but 45 at
+   ff_1v89_105, where the loop rang at code 15 with Q = 13. More lead (300 um) still
+   left 4.9 at ff_1v89_105 while ss_1v71_0 fell to 0.95. The cause is the PMOS mirror
+   at ff_1v89_105: pfet_01v8_lvt has a Vt near 0.05 V there, its Vsg less Vdsat is about
+   0.1 V, and a wide-swing cascode needs more than that, so the mirror sits 100 to
+   200 mV into triode, the lag at f0(8) is 46% above tt and the PMOS copies read 25%
+   above the diode. Not kept, because loop_damping, met before, would fail.
+8. Attempt 7 with PMOS triode leads to vdda, gated from a replica of the PMOS mirror,
+   so that the lead follows the mirror's gm: Q(8) = 0.53 at tt against 3.2 at
+   ff_1v89_105 with 300 um leads, a worse spread than attempt 7. A PMOS mirror of
+   L = 0.5 um was 33 mV out of triode at ff_1v89_105 but lagged 50% more everywhere
+   (Q(8) of 27 at ff_1v89_105). Not kept.
+9. Flipped-voltage-follower mirrors, meant to hold the mirror drain apart from its gate:
+   the common-gate device sits between the same two nodes as the wide-swing input
+   cascode and meets the same window, so at ff_1v89_105 it went into triode and Q(8)
+   rose to 23. Not kept.
+
 **thd_code8 (at most -40 dBc).** The second harmonic dominates, and it grows with the
 signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs 3.5 dB).
 1. x stage balanced from 12 um NMOS against 48 um PMOS to 6 against 64: -22.6 to -28.6 dBc
@@ -148,6 +286,10 @@ signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs
    gave some of it back: -23.5 to -35.3 dBc in run A. With the whole filter at 1.5 times I0
    the core alone reached -36.9 dBc, which the power row cannot afford at code 15.
 
+4. Conveyor 1 as two cores at twice I0, with the landed core of q_code8 attempt 6:
+   -31.8 dBc at tt, -30.6 at ss_1v71_0, -33.1 at ss_1v71_105, -22.4 at fs_1v71_0 and
+   -36.9 at ff_1v89_105 (2026-12-25). Conveyor 3 still swings 0.9 to 2.1 times its bias.
+
 **f0_code15 (at least 100 MHz, 3 sigma), now met.** With the 0.64 pF units nominal f0(15)
 was 157 MHz at tt, 97 MHz at ss_1v71_0 and 102 MHz at ss_1v71_105. At 1.71 V the loop's PMOS source (xmp1) leaves
 saturation at code 15.
@@ -157,3 +299,5 @@ saturation at code 15.
    gave back part of attempt 2.
 4. Capacitor units cut from 0.64 to 0.46 pF, leads lengthened to keep Q(8) at tt: met,
    105.2 MHz at ss_1v71_0 (3 sigma of 16 samples, run A).
+5. fs_1v71_0, a corner since 2026-12-25, gave 58.5 MHz until the vret trim; then 113.5 MHz
+   at 3 sigma of 16 samples (`signoff sim ... ac --corner fs_1v71_0 --samples 16`).
