@@ -38,6 +38,8 @@ xm3 pdg nodea x x sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps
 xm4 ndg nodeb x x sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 as=11.6 ad=9.28 ps=82.9 pd=66.3 $ copies xm2
 
 * PMOS MIRROR DIODE
+* The cascodes have their bodies on the rails; only the loop and x devices sit in wells of
+* their own, which keeps the drawn core to four isolated wells a core.
 xmpd pdm pdg vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ narrow for the mirror pole, and its larger Vsg leaves the input cascode more room when hot
 xmpdc pdg vcp pdm vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=1.16 ps=17.2 pd=8.58 $ regular Vt, so the input cascode stays saturated above the low-Vt mirror
 

@@ -213,8 +213,8 @@ README, with the core drawn and extracted, unless a row says otherwise.
        servoes a replica of the output pair onto vcm. f0(15) at fs_1v71_0 is
        103 MHz at 3 sigma of 16 samples. The other crossings are run outside
        CI; two misses there are listed.
-     - Every row at fs_1v71_0; ``make crossings`` into
-       ``results/crossings.csv``.
+     - Every row at fs_1v71_0; ``vret`` bench, vret_trim_kick (the servo's
+       ring-down); ``make crossings`` into ``results/crossings.csv``.
    * - R21
      - The flash comparator's offset is three times its budget.
      - The ADC's codes are not monotonic.

@@ -61,7 +61,9 @@ leads are set for the extracted core. The drawn core alone, `signoff run
 signoff/fcore.toml` on 2026-12-25, passes DRC (Magic and the PDK's KLayout deck),
 LVS, extraction, core_f0_code15 and its planted fault.
 
-The project rows, from run B: vret shift 5.5 mV worst (limit 10 mV, met),
+The project rows, from run B: vret shift 5.5 mV worst (limit 10 mV, met), the
+vret trim's ring-down after a kick (1.1e-4 of its swing after 0.5 us, limit 0.3,
+met; added after run B and run in CI),
 ring-down Q at code 15 2.70 (limit 3, met), I01 against twice I02 within 0.09%
 (met), and, not met: Q at code 0 (3.1 to 64), the conveyors' x-stage current
 (0.42 to 2.37 of I0 against 0.85 to 1.15), their Vds - Vdsat margin (-143 mV

@@ -51,7 +51,10 @@ the sign-off run, and the design moved on after each.
   the PMOS x devices went into triode (f0 at code 15 of 58 MHz). An OTA now servoes a
   one-finger replica of the output pair onto vcm through the shifters' common gate,
   preset to vcm during the fast-start pulse: vret is within 10 mV of vcm at the five
-  corners and f0(15) at fs_1v71_0 is 137 MHz.
+  corners (-1.5 to -6.9 mV), and f0(15) at fs_1v71_0 is 103 MHz at 3 sigma on the
+  extracted core (run B of the README), against 58 MHz nominal before.
+  A 20 ns kick into the trim node decays to 1e-4 of its swing within 0.5 us at the five
+  corners (`vret` bench, row vret_trim_kick).
 - **Spare z copies on the mirror diodes.** The `notch` port had its own copies in
   conveyors 1 and 3. The conveyor is now a core (`cccii`: loop, x stage, mirror
   diodes and their bias) and one `zcopy` cell for each output, so every conveyor has
@@ -270,6 +273,9 @@ included, with the `ac`, `conveyor` and `ring` benches (schematic, nominal devic
    ff_1v89_105 with 300 um leads, a worse spread than attempt 7. A PMOS mirror of
    L = 0.5 um was 33 mV out of triode at ff_1v89_105 but lagged 50% more everywhere
    (Q(8) of 27 at ff_1v89_105). Not kept.
+   On the way, the servo settled once in a state with every current at zero, because
+   the cascode gates were biased from copies of the replica's own x current; they now
+   come from copies of the loop bias, which the DAC pulls on at once.
 9. Flipped-voltage-follower mirrors, meant to hold the mirror drain apart from its gate:
    the common-gate device sits between the same two nodes as the wide-swing input
    cascode and meets the same window, so at ff_1v89_105 it went into triode and Q(8)
