@@ -167,6 +167,7 @@ foreach swing 5.79m -5.79m 0.35 -0.35
 end
 let delay_lsb_ns = 1e9*max(delays[0], delays[1])
 let delay_full_ns = 1e9*max(delays[2], delays[3])
-print delay_lsb_ns delay_full_ns
+let delay_fastest_ns = 1e9*vecmin(delays)
+print delay_lsb_ns delay_full_ns delay_fastest_ns
 .endc
 .end

@@ -32,32 +32,12 @@ if {[llength $devices] == 0} {
 }
 
 # CAPACITOR NODES
-# C2's node is n2 with the top plate behind its lead, C3's the same with its lead chain.
-# Each total is the MIM at 2.0 fF/um2 and 0.19 fF/um of perimeter (typical) plus the
-# extracted wiring to other nets; the gate, drain and well charge of the devices on the
-# node is not counted.
-set nodes [dict create c2 {n2 c2top} c3 {n3 c3top lead3a lead3b lead3c}]
-foreach group {c2 c3} { set total($group) 0.0 }
-set inside 0
-foreach line [split $netlist \n] {
-    set words [regexp -all -inline {\S+} [string tolower $line]]
-    if {[lindex $words 0] eq ".subckt"} {
-        set inside [expr {[lindex $words 1] eq "fcore"}]
-        continue
-    }
-    if {!$inside} continue
-    dict for {group nets} $nodes {
-        set a [expr {[lindex $words 1] in $nets}]
-        set b [expr {[lindex $words 2] in $nets}]
-        if {$a == $b} continue
-        if {[regexp {^c} [lindex $words 0]] && [string is double -strict [lindex $words 3]]} {
-            set total($group) [expr {$total($group) + [lindex $words 3]}]
-        } elseif {[lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"
-                && [regexp {l=(\S+)} $line -> l] && [regexp {w=(\S+)} $line -> w]} {
-            set total($group) [expr {$total($group) + 2.0e-15 * $l * $w + 0.19e-15 * 2 * ($l + $w)}]
-        }
-    }
-}
+# Each node is the capacitor's net with every net behind the resistors of its lead. Its total is
+# the MIM at 2.0 fF/um2 and 0.19 fF/um of perimeter (typical) plus the extracted wiring to other
+# nets; the gate, drain and well charge of the devices on the node is not counted.
+set core [subckt_lines $netlist fcore]
+set total(c2) [node_capacitance $core [resistor_group $core n2]]
+set total(c3) [node_capacitance $core [resistor_group $core n3]]
 if {$total(c3) <= 0 || $total(c2) <= 0} {
     puts stderr "op: no capacitance found on the C2 or C3 node of fcore"
     exit 1

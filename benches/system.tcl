@@ -5,19 +5,6 @@ source [file join [file dirname [info script]] command.tcl]
 need_signoff system
 set folder $::env(SIGNOFF_DIR)
 
-proc run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck >& $log}]} {
-        puts stderr "system: ngspice failed on $deck; see $log"
-        exit 1
-    }
-    set text [slurp $log]
-    if {[regexp -line {^.*[Ee]rror.*$} $text line]} {
-        puts stderr "system: ngspice reported '$line'; see $log"
-        exit 1
-    }
-    return $text
-}
-
 # NETLIST
 set circuit [without_includes [slurp benches/system.sp]]
 set circuit [lrange [split $circuit \n] 1 end]
@@ -47,7 +34,7 @@ echo \"f0 \$&f0\" > f0.txt
 .end
 "
 cd $folder
-run_ngspice system_ac.sp system_ac.log
+run_ngspice system system_ac.sp system_ac.log
 if {![regexp {f0 (\S+)} [slurp f0.txt] -> f0] || ![string is double -strict $f0] || $f0 <= 0} {
     puts stderr "system: no f0 from the AC run; see system_ac.log"
     exit 1
@@ -94,7 +81,7 @@ wrdata system.txt d0 d1 d2 d3 d4 d5
 .endc
 .end
 "
-set log [run_ngspice system_tran.sp system_tran.log]
+set log [run_ngspice system system_tran.sp system_tran.log]
 if {[regexp -line {^i_adc_ma = (\S+)} $log -> current]} {
     puts "i_adc_ma = $current"
 }

@@ -22,78 +22,12 @@ if {$jobs ni {1 2}} {
 }
 
 # CONFIGURATION
-# Only the subset of TOML that the configurations use: tables, arrays of tables,
-# one-line values and arrays over several lines. Included files are read in turn.
-proc depth {text} {
-    regsub -all {"(?:[^"\\]|\\.)*"} $text {} text
-    expr {[regexp -all {\[} $text] - [regexp -all {\]} $text]}
-}
-
-proc value {text} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"} $text -> string]} {
-        return $string
-    }
-    regsub {\s*#.*$} $text {} text
-    if {[string index $text 0] eq "\["} {
-        return [regexp -all -inline {[^\[\]",\s]+} $text]
-    }
-    return $text
-}
-
-proc tables {path} {
-    if {![file readable $path]} {
-        error "crossings: cannot read $path"
-    }
-    set stream [open $path]
-    set lines [split [read $stream] \n]
-    close $stream
-    set found {}
-    set kind top
-    set entry {}
-    set statement ""
-    foreach line $lines {
-        set line [string trim $line]
-        if {$statement eq "" && ($line eq "" || [string index $line 0] eq "#")} {
-            continue
-        }
-        append statement " " $line
-        if {[depth $statement] > 0} {
-            continue
-        }
-        set line [string trim $statement]
-        set statement ""
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> name] || [regexp {^\[(\w+)\]$} $line -> name]} {
-            lappend found [list $kind $path $entry]
-            set kind $name
-            set entry {}
-        } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key text]} {
-            dict set entry $key [value $text]
-        } else {
-            error "crossings: $path: cannot read '$line'"
-        }
-    }
-    if {$statement ne ""} {
-        error "crossings: $path ends inside an array"
-    }
-    lappend found [list $kind $path $entry]
-    set all {}
-    foreach table $found {
-        lassign $table kind file entry
-        if {$kind eq "top" && [dict exists $entry include]} {
-            foreach included [dict get $entry include] {
-                lappend all {*}[tables $included]
-            }
-        }
-        lappend all $table
-    }
-    return $all
-}
+source [file join [file dirname [info script]] recorded.tcl]
 
 set corners {}
 set defined {}
 set rows {}
-foreach table [tables $config] {
+foreach table [recorded::toml_tables $config] {
     lassign $table kind file entry
     switch -- $kind {
         corner {

@@ -1,0 +1,3 @@
+* fcore, extracted by Magic
+.subckt fcore xin
+.ends

@@ -46,7 +46,10 @@ below); the ADC and the other blocks are schematics in both.
 | selectivity, every corner | at least 10 dB | 10.1 dB | not run | ss_1v71_0 | yes |
 | loop damping, Q at code 15 | at most 3 | 2.75 | 1.36 | ff_1v89_105 | yes |
 | loop damping, every code | at most 3 | codes 0 to 3 do not decay | codes 0 to 3 do not decay | ff_1v89_105 | no |
-| model f0, logic bench, reset, flow | | not built yet | | | no |
+| model f0 against the transistors | at most 5 % | 1.76 % | not run | ss_1v71_0, worst of Icarus and Verilator | yes |
+| encoder bench and reset test | no failure, no unknown output | 0 and 0 | | RTL in Icarus (and gates for reset) | yes |
+| encoder setup and hold slack | at least 0 ns | +0.19 ns and +0.18 ns | | routed, slow and fast libraries, 5% derate | yes |
+| encoder route violations | none | 0 | | routed | yes |
 | f0 at code 0 (stretch) | at most 20 MHz | 31.7 MHz | 39.9 MHz | tt_1v80_27 | no |
 | notch depth (stretch) | at least 30 dB | 4.8 dB | 2.6 dB | tt_1v80_27 | no |
 
@@ -83,7 +86,9 @@ in `signoff/pending`, which CI prints at the end of every run.
 ## Use
 
 The project needs the sign-off command `signoff` on the machine, with ngspice,
-Magic, netgen, KLayout, Icarus Verilog and tclsh. Only a run whose last line
+Magic, netgen, KLayout, Icarus Verilog, Verilator, Yosys, the OpenROAD flow
+(`FLOW_HOME`, platform sky130hd), tclsh with tcllib, and gnuplot for `make plots`.
+Only a run whose last line
 reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is
 on the pending list.
 
@@ -106,11 +111,21 @@ Other targets:
 | `make layout-png` | the layout picture `doc/fcore_layout.png` |
 | `make ext` | DRC, LVS and extraction of the drawn core through `signoff` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges that the corners do not name, into `results/crossings.csv` |
+| `make model CORNER=tt_1v80_27` | fits the real-number model at a corner and writes `results/model_CORNER.csv` |
+| `make sweep VIEW=model CORNER=tt_1v80_27` | f0, Q, gain, noise and wake-up of all 16 codes on the model, into `results/sweep_model_CORNER.csv` |
+| `make spectrum CORNER=tt_1v80_27` | a long spectrum of the band-pass output through the 6-bit quantiser on the model, into `results/spectrum_model_CORNER.csv` |
+| `make logic` | the encoder's self-checking bench and reset test |
+| `make flow` | the encoder through the OpenROAD flow, timed at the slow and fast libraries |
+| `make comp-delay` | the comparator's clock-to-output at the five corners, into `results/comparator_delay.csv`, for the flow's input delays |
+| `make record RUN=DIR VIEW=extracted` | copies a finished run's figures into `results/` and lists it in `results/runs.csv` |
+| `make plots` | runs the benches at one corner and draws the datasheet's plots into `doc/` |
+| `make datasheet` | `doc/datasheet.md` from the recorded results; `make datasheet-check` compares it with the committed one |
 | `make cosim` | builds the encoder for ngspice's d_cosim |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 
-`make model` and `make datasheet` are not written yet; they are on the pending
-list.
+The datasheet, `doc/datasheet.md` (`make datasheet`), gives every recorded
+figure at each corner with the run behind each table, the plots, the pins and
+the operating conditions.
 
 ## Layout of the repository
 
@@ -120,9 +135,11 @@ list.
 | `benches/` | ngspice decks, one a figure group, and the shared bench rig |
 | `meas/` | Tcl measurement scripts run as bench post scripts |
 | `rtl/` | the encoder in SystemVerilog |
+| `model/` | the real-number SystemVerilog model of the macro and its bench |
+| `flow/` | the OpenROAD configuration and timing script of the encoder |
 | `layout/` | the Magic script that draws `fcore` and the script of its picture |
-| `scripts/` | the Tcl behind `make tb`, `make sweep` and `make crossings`, and the crossing configuration |
+| `scripts/` | the Tcl behind the make targets, the gnuplot scripts and the crossing configuration |
 | `signoff/` | the configuration, its locked limits and the pending list |
 | `tests/` | tcltest tests of the measurement scripts and their inputs |
-| `doc/` | the design review table and the design notes |
-| `results/` | recorded sweeps, crossings and ADC linearity |
+| `doc/` | the datasheet and its plots, the design review table and the design notes |
+| `results/` | recorded sign-off runs, sweeps, model tables and spectra, crossings, ADC linearity and comparator delays |

@@ -181,6 +181,25 @@ and z copies are interdigitated.
   follower's gate network, and the input node is 200 to 294 fF at 180 MHz. The ADC draws
   11.6 mA at tt against 4.7 mA before, and the system bench runs about twice as long.
 
+- **Icarus turned an all-unknown th into code 0.** The encoder's `if (top[i])` reads an
+  unknown select as false, so a version without its reset still passed the reset test on
+  the RTL. The `logic` bench also runs the reset test on the Yosys gate netlist, which
+  carries the unknown through (54 unknown cycles without the reset, none with it).
+- **A bubble one level below the top of the thermometer left 1-0-1-0.** Majority of three
+  then gives the code below the one the stimulus meant. The bench keeps its random
+  bubbles two levels clear of the top, which still puts lone 0s and lone 1s next to it.
+- **Icarus would not pass a string parameter into the model's table path.** The bench
+  passes the path as a macro (`-DMODEL_TABLE`), and runs at `1ns/100fs`, because a 62.5 ps
+  half step rounded to 63 ps at 1 ps precision.
+- **The first routed encoder missed setup by 28 ps at the slow library.** The flow had
+  repaired without the derate and on estimated wires, and the hold buffers on th cost up to
+  0.46 ns at the slow library. The derate is now in the SDC and the repair margins are
+  0.15 ns (setup) and 0.05 ns (hold): +0.19 ns of setup and +0.18 ns of hold with the
+  comparator delays of `make comp-delay` (`signoff sim ... logic flow --corner tt_1v80_27`,
+  2026-12-25). The critical path is th through the bubble correction and the 32-input OR
+  tree of the one-hot to binary step, so a comparator 0.2 ns slower than simulated, or a
+  clock that reaches the comparators later than the encoder, would need a pipeline stage.
+
 ## Benches and measurements
 
 - **f0 taken from a bump at 2.7 MHz.** The first zero of the slope was the input
