@@ -117,8 +117,12 @@ README, with the core drawn and extracted, unless a row says otherwise.
      - Encoder slack can pass with the comparator-to-register path
        untimed.
      - Blocks flow_setup once the flow exists.
-     - Not built yet. The rule for the flow is kept with its pending row.
-     - Listed in ``signoff/pending``.
+     - th is captured on the rising edge after the one that made it and gets
+       input delays of the slowest one-LSB (0.41 ns, ss_1v71_105) and fastest
+       (0.18 ns, ff_1v89_105) comparator clock-to-output of ``make
+       comp-delay``. The flow fails when any th input starts no constrained
+       path, and reads module enc6 alone.
+     - ``flow`` bench: setup_slack_ns, hold_slack_ns, route_violations.
    * - S5
      - Q read from an AC run can pass an oscillating filter.
      - Blocks loop_damping.

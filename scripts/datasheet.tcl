@@ -858,19 +858,85 @@ proc section_crossings {} {
 }
 
 proc section_model {} {
-    global results
-    set files {}
-    foreach pattern {model_*.csv sweep_model_*.csv spectrum_model_*} {
-        lappend files {*}[lsort [glob -nocomplain -directory $results $pattern]]
+    global results corners
+    set fitted [lsort [glob -nocomplain -directory $results model_*.csv]]
+    set sweeps [lsort [glob -nocomplain -directory $results sweep_model_*.csv]]
+    set spectra [lsort [glob -nocomplain -directory $results spectrum_model_*.csv]]
+    if {[llength $fitted] + [llength $sweeps] + [llength $spectra] == 0} {
+        return "The real-number model's figures are not recorded: results/ holds no fitted table (model_CORNER.csv), no model code sweep (sweep_model_CORNER.csv) and no long spectrum (spectrum_model_CORNER.csv). No figure in this datasheet comes from the model."
     }
-    if {[llength $files] == 0} {
-        return "The real-number model's figures are not recorded: results/ holds no fitted table (model_CORNER.csv), no model code sweep (sweep_model_CORNER.csv) and no long spectrum (spectrum_model_*). No figure in this datasheet comes from the model."
-    }
+    set names [lmap corner $corners {dict get $corner name}]
     set lines {}
-    lappend lines "These figures come from simulations of the real-number SystemVerilog model, not from transistors." ""
-    foreach path $files {
-        lassign [any_table $path] text source
-        lappend lines "### [file tail $path]" "" $text "" "Model figures, recorded in [code [file tail $path]]: $source." ""
+    lappend lines "These figures come from simulations of the real-number SystemVerilog model, not from transistors. The model is fitted at each corner from block runs of the extracted core, and the row model_f0 above compares its band-pass f0 with the transistors at codes 0, 8 and 15." ""
+
+    # CODE SWEEP, ONE COLUMN PAIR A CORNER
+    if {[llength $sweeps]} {
+        set header {Code}
+        set columns {}
+        set sources {}
+        foreach corner $names {
+            set path [file join $results sweep_model_$corner.csv]
+            if {![file exists $path]} continue
+            set table [recorded::read_csv $path]
+            set records [recorded::records $table $path {code f0_mhz q gain_bp_ms noise_nv_rthz wake_ns status}]
+            if {[llength $records] != 16} {
+                error "$path holds [llength $records] codes, not 16"
+            }
+            lappend header "f0 (MHz), $corner" "Q, $corner"
+            lappend columns $corner $records
+            lappend sources "[code [file tail $path]]: [provenance $path [dict get $table comments]]"
+        }
+        set rows {}
+        for {set code 0} {$code < 16} {incr code} {
+            set row [list $code]
+            foreach {corner records} $columns {
+                set record [lindex $records $code]
+                if {[dict get $record code] != $code} {
+                    error "sweep_model_$corner.csv: row [expr {$code + 1}] is not code $code"
+                }
+                lappend row [recorded::figure [dict get $record f0_mhz]] [recorded::figure [dict get $record q]]
+            }
+            lappend rows $row
+        }
+        lappend lines "### f0 and Q against code" "" [table $header $rows] "" "Model figures, recorded in [lindex $sources 0], and in the files of the same name at the other corners." ""
+
+        set rows {}
+        foreach {corner records} $columns {
+            set record [lindex $records 8]
+            lappend rows [list $corner [recorded::figure [dict get $record gain_bp_ms]] \
+                [recorded::figure [dict get $record noise_nv_rthz]] [recorded::figure [dict get $record wake_ns]]]
+        }
+        lappend lines "### Code 8" "" [table {Corner {BP gain at f0 (mS)} {Input noise (nV/rtHz)} {Wake-up (ns)}} $rows] "" \
+            "Model figures from the same sweeps. The model's wake-up holds the input path's release delay from its block run and adds the biquad's own settling, so it differs from the transistor figure of the row wakeup_code8." ""
+    }
+
+    # LONG SPECTRUM
+    if {[llength $spectra]} {
+        set rows {}
+        set sources {}
+        foreach corner $names {
+            set path [file join $results spectrum_model_$corner.csv]
+            if {![file exists $path]} continue
+            set table [recorded::read_csv $path]
+            set values {}
+            foreach record [recorded::records $table $path {figure value unit}] {
+                dict set values [dict get $record figure] [dict get $record value]
+            }
+            foreach name {tone sndr sfdr enob} {
+                if {![dict exists $values $name]} {
+                    error "$path has no $name"
+                }
+            }
+            lappend rows [list $corner [dict get $values tone] [dict get $values sndr] [dict get $values sfdr] [dict get $values enob]]
+            lappend sources "[code [file tail $path]]: [provenance $path [dict get $table comments]]"
+        }
+        lappend lines "### Band-pass output through the 6-bit quantiser, code 8" "" \
+            [table {Corner {Tone (MHz)} {SNDR (dB)} {SFDR (dB)} {ENOB (bits)}} $rows] "" "Model figures, recorded in [lindex $sources 0], and in the files of the same name at the other corners." ""
+    }
+
+    # FITTED TABLES
+    if {[llength $fitted]} {
+        lappend lines "### Fitted tables" "" "The fitted parameters of each code (f0, Q, output gains, input noise, wake-up, DAC current, Rx, z gains and lag of each conveyor, node capacitances) are in [listing [lmap path $fitted {code [file tail $path]}]]." ""
     }
     return [string trimright [join $lines \n]]
 }
@@ -905,7 +971,7 @@ if {[catch {
     foreach run $runs {
         lappend known [dict get $run file]
     }
-    foreach pattern {sweep_*.csv adc_ramp_*.txt model_*.csv spectrum_model_*} {
+    foreach pattern {sweep_*.csv adc_ramp_*.txt model_*.csv spectrum_model_*.csv} {
         foreach path [glob -nocomplain -directory $results $pattern] {
             lappend known [file tail $path]
         }

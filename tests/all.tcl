@@ -2,7 +2,9 @@
 set here [file dirname [file normalize [info script]]]
 set failed {}
 foreach file [lsort [glob -directory $here *.test]] {
-    if {[catch {exec tclsh $file >@ stdout 2>@ stderr}]} {
+    set status [catch {exec tclsh $file 2>@1} output]
+    puts $output
+    if {$status || ![regexp -line {Total\s+\d+\s+Passed\s+\d+\s+Skipped\s+\d+\s+Failed\s+0$} $output]} {
         lappend failed [file tail $file]
     }
 }

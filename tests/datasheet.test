@@ -239,17 +239,52 @@ test datasheet-2 {without model files the datasheet says so} -body {
     string match "*The real-number model's figures are not recorded*" [datasheet [results_copy plain]]
 } -result 1
 
-test datasheet-3 {a recorded model table is shown as model figures} -body {
+proc model_sweep {path f0_at_8} {
+    set lines [list "# written by a test of the model sweep; model figures" \
+        "code,f0_mhz,q,gain_bp_ms,noise_nv_rthz,wake_ns,status"]
+    for {set code 0} {$code < 16} {incr code} {
+        set f0 [expr {$code == 8 ? $f0_at_8 : 30 + 12 * $code}]
+        lappend lines "$code,$f0,2.0,3.0,12.5,150,measured"
+    }
+    write $path "[join $lines \n]\n"
+}
+
+test datasheet-3 {recorded model tables are shown as model figures} -body {
     set results [results_copy model]
     write $results/model_tt_1v80_27.csv "# fitted model parameters from a test run of the model bench
 code,f0_hz,q
 0,3.1e7,2.0
 8,1.45e8,2.1
 "
+    model_sweep $results/sweep_model_tt_1v80_27.csv 147
+    write $results/spectrum_model_tt_1v80_27.csv "# a test spectrum of the model; model figures
+figure,value,unit,where
+tone,144.8,MHz,bin 9491
+sndr,28.6,dB,
+sfdr,40.1,dB,
+enob,4.46,bits,
+"
     set text [datasheet $results]
-    list [string match "*### model_tt_1v80_27.csv*| code | f0_hz | q |*| 8 | 1.45e+08 | 2.1 |*Model figures, recorded in*" $text] \
+    list [string match "*## Model*| 8 | 147 | 2.00 |*| tt_1v80_27 | 144.8 | 28.6 | 40.1 | 4.46 |*### Fitted tables*`model_tt_1v80_27.csv`*" $text] \
         [string match "*figures are not recorded*" $text]
 } -result {1 0}
+
+test datasheet-3b {a model sweep that lacks a code fails} -body {
+    set results [results_copy model_short]
+    model_sweep $results/sweep_model_tt_1v80_27.csv 144.5
+    set lines [split [recorded::slurp $results/sweep_model_tt_1v80_27.csv] \n]
+    write $results/sweep_model_tt_1v80_27.csv [join [lreplace $lines 5 5] \n]
+    datasheet $results
+} -returnCodes error -match glob -result {*holds 15 codes, not 16*}
+
+test datasheet-3c {a model spectrum without its SNDR fails} -body {
+    set results [results_copy model_garbled]
+    write $results/spectrum_model_tt_1v80_27.csv "# a test spectrum of the model; model figures
+figure,value,unit,where
+tone,144.8,MHz,bin 9491
+"
+    datasheet $results
+} -returnCodes error -match glob -result {*has no sndr*}
 
 test datasheet-4 {a run whose file is missing fails} -body {
     set results [results_copy missing]
@@ -289,4 +324,8 @@ a,b
     datasheet $results
 } -returnCodes error -match glob -result {*does not say whether its figures come from the model, the schematic or the extracted layout*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed} {
+    exit 1
+}

@@ -73,4 +73,8 @@ test sweep-4 {a word where f0 belongs is an error} -body {
     plotdata::sweep $cases/datasheet_sweep_garbled.csv
 } -returnCodes error -match glob -result {*code 0 has f0 'fast' and Q '12'}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed} {
+    exit 1
+}

@@ -164,4 +164,8 @@ test route-3 {missing metrics fail} -body {
     flow::route_violations [file join $cases no_such_metrics.json]
 } -returnCodes error -match glob -result {cannot read*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed} {
+    exit 1
+}

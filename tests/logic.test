@@ -53,4 +53,8 @@ test finished-4 {another testbench's last line does not count} -body {
     logic::finished $log enc6_reset
 } -returnCodes error -result {enc6_reset did not finish}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed} {
+    exit 1
+}

@@ -291,4 +291,8 @@ test table-4 {a missing table stops the model} -body {
     run_model [file join $cases no_such_table.csv]
 } -returnCodes error -match glob -result {*cannot open table*}
 
+set failed $::tcltest::numTests(Failed)
 cleanupTests
+if {$failed} {
+    exit 1
+}

@@ -30,14 +30,17 @@ switches) is drawn in Magic and simulated as extracted.
 ## Results
 
 Limits are the specification's; binding rows hold at every corner unless the
-row names one. The extracted column is run B, the schematic column run C (both
-below); the ADC and the other blocks are schematics in both.
+row names one. The extracted column is run D, the schematic column run C (both
+below); the ADC and the other blocks are schematics in both. The model, logic and
+flow rows are not transistor figures: they come from the real-number model, the
+RTL and the routed encoder in run D. The datasheet, `doc/datasheet.md`, gives
+every row at every corner.
 
 | Row | Limit | Extracted core, worst | Schematic, worst | Where (extracted) | Met |
 |---|---|---|---|---|---|
 | f0 at code 15 | at least 100 MHz | 103.0 MHz | 122.0 MHz | fs_1v71_0, 3 sigma of 16 samples | yes |
 | Q at code 8 | 1.6 to 2.4 | 1.08 to 12.4 | 0.73 to 3.19 | ss_1v71_0 and ff_1v89_105, 3 sigma | no |
-| input noise at f0, code 8 | at most 20 nV/rtHz | 17.9 nV/rtHz | 19.3 nV/rtHz | ff_1v89_105 | yes |
+| input noise at f0, code 8 | at most 20 nV/rtHz | 18.0 nV/rtHz | 19.3 nV/rtHz | ff_1v89_105 | yes |
 | THD at f0, code 8, 20 mV | at most -40 dBc | -22.1 dBc (-34.4 at best) | -22.7 dBc (-43.2 at best) | fs_1v71_0 | no |
 | wake-up, code 8 | at most 300 ns | 186 ns | 184 ns | ss_1v71_105 | yes |
 | power-down current | at most 5 uA | 4.50 uA | 4.45 uA | ff_1v89_105 | yes |
@@ -46,27 +49,28 @@ below); the ADC and the other blocks are schematics in both.
 | selectivity, every corner | at least 10 dB | 10.1 dB | not run | ss_1v71_0 | yes |
 | loop damping, Q at code 15 | at most 3 | 2.75 | 1.36 | ff_1v89_105 | yes |
 | loop damping, every code | at most 3 | codes 0 to 3 do not decay | codes 0 to 3 do not decay | ff_1v89_105 | no |
-| model f0 against the transistors | at most 5 % | 1.76 % | not run | ss_1v71_0, worst of Icarus and Verilator | yes |
+| model f0 against the transistors | at most 5 % | 1.76 % | not run | ss_1v71_0, code 15 (Icarus and Verilator agree) | yes |
 | encoder bench and reset test | no failure, no unknown output | 0 and 0 | | RTL in Icarus (and gates for reset) | yes |
 | encoder setup and hold slack | at least 0 ns | +0.19 ns and +0.18 ns | | routed, slow and fast libraries, 5% derate | yes |
 | encoder route violations | none | 0 | | routed | yes |
 | f0 at code 0 (stretch) | at most 20 MHz | 31.7 MHz | 39.9 MHz | tt_1v80_27 | no |
 | notch depth (stretch) | at least 30 dB | 4.8 dB | 2.6 dB | tt_1v80_27 | no |
 
-Run B is `signoff run signoff/metquad.toml` on 2026-12-25 (06:30 to 06:52 UTC),
-with `fcore` drawn and extracted; it judged the rows above as listed and failed
-only because `signoff/pending` had not yet been brought up to date. Run C is
-`make tb VIEW=sch` at the five corners on 2026-12-25 (07:00 to 07:12 UTC), with
-the benches ac, noise, thd, wakeup and ring, pd at ff_1v89_105 and power at
-tt_1v80_27; the system bench was not run on the schematic. The schematic of the
-core holds no wiring, so its f0 is 15 to 30% above the extracted one, and the
-leads are set for the extracted core. The drawn core alone, `signoff run
-signoff/fcore.toml` on 2026-12-25, passes DRC (Magic and the PDK's KLayout deck),
-LVS, extraction, core_f0_code15 and its planted fault.
+Run D is `signoff run signoff/metquad.toml` on 2026-12-25 (09:31 to 09:58 UTC,
+commit cf84443), with `fcore` drawn and extracted, recorded in
+`results/signoff_extracted.csv`; it ended SIGNOFF OPEN with every failing item on
+`signoff/pending`, and its four planted faults were caught. Run C is `make tb VIEW=sch` at the five corners on
+2026-12-25 (07:00 to 07:12 UTC), with the benches ac, noise, thd, wakeup and
+ring, pd at ff_1v89_105 and power at tt_1v80_27, recorded in
+`results/sim_schematic_CORNER.csv`; the system bench was not run on the
+schematic. The schematic of the core holds no wiring, so its f0 is 15 to 30%
+above the extracted one, and the leads are set for the extracted core. The drawn
+core alone, `signoff run signoff/fcore.toml` after run D, passes DRC (Magic and
+the PDK's KLayout deck), LVS, extraction, core_f0_code15 and its planted fault.
 
-The project rows, from run B: vret shift 5.5 mV worst (limit 10 mV, met), the
+The project rows, from run D: vret shift 5.5 mV worst (limit 10 mV, met), the
 vret trim's ring-down after a kick (1.1e-4 of its swing after 0.5 us, limit 0.3,
-met; added after run B and run in CI),
+met),
 ring-down Q at code 15 2.70 (limit 3, met), I01 against twice I02 within 0.09%
 (met), and, not met: Q at code 0 (3.1 to 64), the conveyors' x-stage current
 (0.42 to 2.37 of I0 against 0.85 to 1.15), their Vds - Vdsat margin (-143 mV
@@ -74,11 +78,22 @@ against 50 mV), their lag at f0 of code 8 (11 to 18 degrees against 10), and the
 flash ADC's offset (-2.51 to +2.01 mV at 3 sigma against +-2.08 mV), flatness
 (0.968 to 1.13 against 0.97 to 1.08) and input node (200 to 294 fF against
 100 fF). The operating-point bench also reads the extracted capacitor nodes:
-2200 fF on C2 and 582 fF on C3 (MIM and wiring, ratio 3.78). `make adc-ramp` records DNL 0.29 LSB and INL 1.34 LSB at tt_1v80_27 in
+2200 fF on C2 and 597 fF on C3 (MIM and wiring, ratio 3.69). `make adc-ramp` records DNL 0.29 LSB and INL 1.34 LSB at tt_1v80_27 in
 `results/adc_ramp_tt_1v80_27.txt`. `make crossings` runs the shortest bench of
 each block at eleven crossings of the specification's ranges that the corners
 do not name; `results/crossings.csv` holds every figure, and its misses (wake-up
 at sf_1v71_0, power-down current at fs_1v71_105) are on the pending list.
+
+The real-number model (`model/`) is fitted at each corner from block runs of the
+extracted core and agrees with the transistors' band-pass f0 within 0.35 to 1.76%
+at codes 0, 8 and 15 (run D). Its code sweeps and long spectra are model
+figures: `make sweep VIEW=model` and `make spectrum` at the five corners on
+2026-12-25 give, for a 20 mV tone at f0 of code 8 through the 6-bit quantiser, an
+SNDR of 23.5 dB (ss_1v71_0) to 34.9 dB (ff_1v89_105), in
+`results/spectrum_model_CORNER.csv`. The encoder passes its self-checking bench
+(12,000 cycles, every code, 556 random single bubbles) and its reset test, and
+routes on sky130hd with +0.19 ns of setup slack and +0.18 ns of hold slack at the
+slow and fast libraries with a 5% derate, no route violation (run D).
 
 Rows that are not met, and parts not built yet, are listed with their reasons
 in `signoff/pending`, which CI prints at the end of every run.

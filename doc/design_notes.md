@@ -237,6 +237,34 @@ and z copies are interdigitated.
 - **Sampled rows have no verdict at the crossings.** `signoff sim --samples 0` leaves
   them out, so their nominal figures are recorded in a column of their own, unjudged.
 
+## Model
+
+- **The first fit missed the transistors by 4% at code 8 and 17% at code 15 (tt).** It
+  took each conveyor as Rx, a z gain and one lag at f0, and each capacitor node as a lead
+  in series with C. With Q near 1 the peak depends on the whole band, and the C2 and C3
+  nodes (y port, lead and wiring) are not a series RC. The `model` bench now closes the
+  loop on the block responses measured at every frequency on the pinned extracted core,
+  which brought the error to 0.3 to 1.8% (`make model` at the five corners, 2026-12-25).
+- **Pinning vret moved f0 by about 2% at codes 8 and 15.** vret is a block of its own in
+  the fit (about 6 mS and 84 pF, the same at every code). The error left, 1.8% at
+  ss_1v71_0 code 15 where Q is 0.64, comes from taking conveyors 2 and 3 to answer a move
+  of vret through the same admittance as a move of their y port.
+- **At ff_1v89_105 the fitted loop has negative damping at codes 0 to 4.** The band-pass
+  phase rises through the peak. The `ring` bench finds codes 0 to 3 undamped there. The
+  table flags these codes (`damped` = 0) and the model holds them as damped biquads of the
+  same f0 and |Q|, so model transients at those codes are not a picture of the circuit.
+- **The pinned-core deck grew to 1.8 GB.** It now saves only the currents it reads and
+  destroys each plot. `alterparam` with `reset` reloads the netlist (1.1 s), so the code
+  sources are altered in place instead. A `save` ahead of `.noise` makes ngspice refuse the
+  analysis, so the whole-filter noise deck saves everything.
+- **gm_in creeps by about 1 dB for 0.5 us after pd falls.** A 0.6 us input-path record
+  failed its settled check at fs_1v71_0, so it is 1.1 us long. Because the `wakeup` bench
+  takes its settled swing 0.6 us after release, it was rerun with records 1.2 us longer
+  (`signoff sim` with a private copy of the deck, fs_1v71_0 and ss_1v71_105, 2026-12-25):
+  187.8 ns and 185.9 ns against 183 ns and 186 ns, so the row's figure stands.
+- **Icarus binds a string parameter of an instance only to a literal.** The model's benches
+  pass the table path as a macro.
+
 ## Rows still open, with the attempts made
 
 Each attempt below was run with the `ac` or `thd` bench at the four corners without
