@@ -78,8 +78,11 @@ against 50 mV), their lag at f0 of code 8 (11 to 18 degrees against 10), and the
 flash ADC's offset (-2.51 to +2.01 mV at 3 sigma against +-2.08 mV), flatness
 (0.968 to 1.13 against 0.97 to 1.08) and input node (200 to 294 fF against
 100 fF). The operating-point bench also reads the extracted capacitor nodes:
-2200 fF on C2 and 597 fF on C3 (MIM and wiring, ratio 3.69). `make adc-ramp` records DNL 0.29 LSB and INL 1.34 LSB at tt_1v80_27 in
-`results/adc_ramp_tt_1v80_27.txt`. `make crossings` runs the shortest bench of
+2200 fF on C2 and 597 fF on C3 (MIM and wiring, ratio 3.69, run D at
+tt_1v80_27). `make adc-ramp` records DNL 0.29 LSB and INL
+1.34 LSB at tt_1v80_27 on the ADC's schematic in
+`results/adc_ramp_tt_1v80_27.txt` (2026-12-25). `make crossings` (2026-12-25,
+extracted core, nominal devices) runs the shortest bench of
 each block at eleven crossings of the specification's ranges that the corners
 do not name; `results/crossings.csv` holds every figure, and its misses (wake-up
 at sf_1v71_0, power-down current at fs_1v71_105) are on the pending list.

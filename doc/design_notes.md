@@ -237,6 +237,14 @@ and z copies are interdigitated.
 - **Sampled rows have no verdict at the crossings.** `signoff sim --samples 0` leaves
   them out, so their nominal figures are recorded in a column of their own, unjudged.
 
+- **C3's node total left out part of its lead.** Extraction renames the inner nets of
+  the lead chain, so a fixed list of net names missed them (582 fF). The `op` bench now
+  takes the capacitor's net and every net behind the resistors of its lead: 597 fF, and
+  C2 over C3 is 3.69 in the extracted core.
+- **A failed tcltest case did not fail `make test`.** tcltest exits 0 after a failure,
+  and five test files did not turn the count into an exit status. Each file now exits 1
+  on a failure, and `tests/all.tcl` also reads the count that each file prints.
+
 ## Model
 
 - **The first fit missed the transistors by 4% at code 8 and 17% at code 15 (tt).** It
