@@ -273,6 +273,20 @@ and z copies are interdigitated.
 - **Icarus binds a string parameter of an instance only to a literal.** The model's benches
   pass the table path as a macro.
 
+## Datasheet and recorded runs
+
+- **The recorded copy of a run differed from signoff's values.csv.** signoff writes CR LF
+  line ends, and Tcl translated them on reading. `scripts/record.tcl` reads and writes the
+  file as binary, so the copy is byte for byte.
+- **Rows of the extracted run were marked schematic.** signoff's netlist column says
+  schematic whenever a bench holds any block without a layout. The recorder takes the view
+  from the run's own netlists folder and refuses a view that contradicts it.
+- **`signoff sim` exits non-zero when a row is missed**, so the plot script cannot take its
+  status as a failed run. It requires each bench's line of figures instead.
+- **Five `make model` runs at once drew the core five times into the same GDS.** `model`
+  depends on `layout`, so parallel corners must follow one `make layout`; the tables of
+  that attempt matched the earlier ones, and the layout was drawn again alone before run D.
+
 ## Rows still open, with the attempts made
 
 Each attempt below was run with the `ac` or `thd` bench at the four corners without
