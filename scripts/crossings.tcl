@@ -5,8 +5,10 @@ set config scripts/crossings.toml
 set folder build/crossings
 set jobs 2
 set record results/crossings.csv
-set benches {ac dac vret pd wakeup}
+set benches {ac dac vret pd wakeup noise}
 set optional {adc_comp}
+# The noise row binds the schematic as well as the extracted core.
+set schematic_benches {noise}
 
 while {[llength $argv]} {
     set argv [lassign $argv word]
@@ -40,6 +42,7 @@ foreach table [recorded::toml_tables $config] {
         }
         spec {
             dict set entry locked [string match *.limits.toml $file]
+            dict set entry local [expr {[file normalize $file] eq [file normalize $config]}]
             lappend rows $entry
         }
     }
@@ -55,11 +58,14 @@ set skipped {}
 foreach corner $corners {
     foreach bench [concat $benches $optional] {
         if {$bench in $defined} {
-            lappend queue [list $bench $corner]
+            lappend queue [list $bench $corner extracted]
+            if {$bench in $schematic_benches} {
+                lappend queue [list $bench $corner schematic]
+            }
         } elseif {$bench in $optional} {
-            lappend skipped [list $bench $corner "not run: $config has no $bench bench"]
+            lappend skipped [list $bench $corner extracted "not run: $config has no $bench bench"]
         } else {
-            lappend skipped [list $bench $corner "failed: $config has no $bench bench"]
+            lappend skipped [list $bench $corner extracted "failed: $config has no $bench bench"]
         }
     }
 }
@@ -73,15 +79,24 @@ file mkdir $folder
 set running 0
 set results {}
 
-proc launch {bench corner} {
+# View extracted is the configuration as it stands, with fcore from its layout; view
+# schematic adds --schematic.
+proc run_name {bench corner view} {
+    return [expr {$view eq "schematic" ? "$bench-$corner-schematic" : "$bench-$corner"}]
+}
+
+proc launch {bench corner view} {
     global config folder running pipes
-    set out [file join $folder $bench-$corner]
+    set out [file join $folder [run_name $bench $corner $view]]
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out]
+    if {$view eq "schematic"} {
+        lappend command --schematic
+    }
     puts [join $command]
     set pipe [open "|$command 2>@1" r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $pipe]
-    dict set pipes $pipe [dict create bench $bench corner $corner text ""]
+    dict set pipes $pipe [dict create bench $bench corner $corner view $view text ""]
     incr running
 }
 
@@ -98,7 +113,7 @@ proc collect {pipe} {
     set run [dict get $pipes $pipe]
     dict unset pipes $pipe
     dict set run failed $failed
-    set log [open [file join $folder [dict get $run bench]-[dict get $run corner].log] w]
+    set log [open [file join $folder [run_name [dict get $run bench] [dict get $run corner] [dict get $run view]].log] w]
     puts -nonewline $log [dict get $run text]
     close $log
     lappend results $run
@@ -152,6 +167,7 @@ set misses 0
 foreach run $results {
     set bench [dict get $run bench]
     set corner [dict get $run corner]
+    set view [dict get $run view]
     set figures {}
     set judged {}
     set message "no output"
@@ -166,8 +182,8 @@ foreach run $results {
             }
         } elseif {[regexp {^row (\w+), ([^:]+):} $line -> name status]} {
             dict set judged $name $status
-        } elseif {[regexp {^Not a sign-off\. ([^;]+);} $line -> view]} {
-            if {$view ni $views} { lappend views $view }
+        } elseif {$view eq "extracted" && [regexp {^Not a sign-off\. ([^;]+);} $line -> said]} {
+            if {$said ni $views} { lappend views $said }
         }
     }
     # signoff sim also exits non-zero when a row is missed
@@ -175,7 +191,7 @@ foreach run $results {
     if {[dict size $figures] == 0} {
         set status "failed: $message"
     } elseif {[dict get $run failed] && ![regexp {missed|not measured} [dict values $judged]]} {
-        set status "failed: signoff exited non-zero, see [file join $folder $bench-$corner.log]"
+        set status "failed: signoff exited non-zero, see [file join $folder [run_name $bench $corner $view].log]"
     }
     if {$status ne "ran"} {
         incr failures
@@ -185,6 +201,11 @@ foreach run $results {
     set unjudged {}
     foreach row $rows {
         if {![string match $bench.* [dict get $row figure]]} {
+            continue
+        }
+        # signoff sim judges every row at the corner it is given. The rows of the
+        # crossing configuration itself name their crossings, so they are kept to them.
+        if {[dict get $row local] && [dict exists $row corners] && $corner ni [dict get $row corners]} {
             continue
         }
         lassign [verdict $row $figures $judged] kind text
@@ -199,14 +220,14 @@ foreach run $results {
     dict for {name number} $figures {
         lappend printed "$name=$number"
     }
-    lappend lines [list $bench $corner $status [join $printed " "] [join $met "; "] [join $missed "; "] [join $unjudged "; "]]
+    lappend lines [list $bench $corner $view $status [join $printed " "] [join $met "; "] [join $missed "; "] [join $unjudged "; "]]
 }
 foreach skip $skipped {
-    lassign $skip bench corner status
+    lassign $skip bench corner view status
     if {[string match failed* $status]} {
         incr failures
     }
-    lappend lines [list $bench $corner $status "" "" "" ""]
+    lappend lines [list $bench $corner $view $status "" "" "" ""]
 }
 
 # RECORD
@@ -215,14 +236,16 @@ set lines [lsort -command {apply {{a b} {
     global order corners
     set difference [expr {[lsearch $corners [lindex $a 1]] - [lsearch $corners [lindex $b 1]]}]
     if {$difference} { return $difference }
-    expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}
+    set difference [expr {[lsearch $order [lindex $a 0]] - [lsearch $order [lindex $b 0]]}]
+    if {$difference} { return $difference }
+    string compare [lindex $a 2] [lindex $b 2]
 }}} $lines]
 
 if {[llength $views] == 0} { set views unknown }
 file mkdir [file dirname $record]
 set stream [open $record w]
-puts $stream "# generated by scripts/crossings.tcl on [clock format [clock seconds] -format %Y-%m-%d] from signoff sim $config BENCH --corner NAME --samples 0, nominal devices; signoff says: [join $views {; }]"
-puts $stream [csv::join {bench corner status figures rows_met rows_missed rows_unjudged}]
+puts $stream "# generated by scripts/crossings.tcl on [clock format [clock seconds] -format %Y-%m-%d] from signoff sim $config BENCH --corner NAME --samples 0, nominal devices, with --schematic in view schematic; in view extracted signoff says: [join $views {; }]"
+puts $stream [csv::join {bench corner view status figures rows_met rows_missed rows_unjudged}]
 foreach line $lines {
     puts $stream [csv::join $line]
 }

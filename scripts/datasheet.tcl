@@ -791,15 +791,23 @@ proc section_crossings {} {
     }
     set table [recorded::read_csv $path]
     set source [provenance $path [dict get $table comments]]
-    set records [recorded::records $table $path {bench corner status figures rows_met rows_missed rows_unjudged}]
+    set records [recorded::records $table $path {bench corner view status figures rows_met rows_missed rows_unjudged}]
     set corners [lsort -unique [lmap record $records {dict get $record corner}]]
     set failed {}
     set binding {}
     set others {}
+    set plain_benches {}
     foreach record $records {
         set status [dict get $record status]
+        set view [dict get $record view]
+        if {$view ni {extracted schematic}} {
+            error "$path: [dict get $record bench] at [dict get $record corner] has the view '$view'"
+        }
+        if {$view eq "schematic" && [dict get $record bench] ni $plain_benches} {
+            lappend plain_benches [dict get $record bench]
+        }
         if {$status ne "ran"} {
-            lappend failed [list [dict get $record bench] [dict get $record corner] $status]
+            lappend failed [list [dict get $record bench] [dict get $record corner] $view $status]
         }
         set missed [dict get $record rows_missed]
         if {$missed eq ""} {
@@ -815,7 +823,7 @@ proc section_crossings {} {
                     error "$path: $name at [dict get $record corner] is '$value'"
                 }
                 set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-                lappend binding [list [code $name] [dict get $record bench] [dict get $record corner] \
+                lappend binding [list [code $name] [dict get $record bench] [dict get $record corner] $view \
                     [string trim "[recorded::figure $value $row] $unit"] [recorded::limit_text $row]]
             } else {
                 dict lappend others "[code $name] ($kind)" [dict get $record corner]
@@ -826,31 +834,36 @@ proc section_crossings {} {
     # every such list was simulated from its layout.
     global drawn_cells
     set plain {}
-    foreach {-> listed} [regexp -all -inline {Schematic of ([^;]+)} $source] {
+    set said [expr {[regexp {in view extracted signoff says: (.*)$} $source -> said] ? $said : $source}]
+    foreach {-> listed} [regexp -all -inline {Schematic of ([^;]+)} $said] {
         lappend plain {*}[regexp -all -inline {\w+} $listed]
     }
     set extracted [lmap cell $drawn_cells {expr {$cell in $plain ? [continue] : [code $cell]}}]
     set netlist [expr {[llength $extracted] ? "the extracted core ([listing $extracted] from its layout, the other blocks on their schematics)" : "the schematic"}]
     set lines {}
-    lappend lines "Each block's shortest bench also ran at [llength $corners] crossings of the specification's ranges that the corners do not name, on $netlist with nominal devices. Recorded in [code crossings.csv]: $source."
+    set also ""
+    if {[llength $plain_benches]} {
+        set also " The [listing [lmap bench $plain_benches {code $bench}]] [expr {[llength $plain_benches] > 1 ? {benches} : {bench}}] also ran with every block on its schematic."
+    }
+    lappend lines "Each block's shortest bench also ran at [llength $corners] crossings of the specification's ranges that the corners do not name, on $netlist with nominal devices.$also Recorded in [code crossings.csv]: $source."
     lappend lines ""
     if {[llength $binding]} {
-        lappend lines [table {Row Bench Crossing Value Spec} $binding] ""
+        lappend lines [table {Row Bench Crossing Netlist Value Spec} $binding] ""
     } else {
         lappend lines "No binding row is missed at the crossings." ""
     }
     if {[dict size $others]} {
         lappend lines "Project and stretch rows missed at the crossings:" ""
         dict for {name where} $others {
-            lappend lines "- $name at [llength $where] of [llength $corners]"
+            lappend lines "- $name at [llength [lsort -unique $where]] of [llength $corners]"
         }
         lappend lines ""
     }
     if {[llength $failed]} {
         lappend lines "Runs that gave no figure:" ""
         foreach run $failed {
-            lassign $run bench corner status
-            lappend lines "- [code $bench] at $corner: $status"
+            lassign $run bench corner view status
+            lappend lines "- [code $bench] at $corner ($view): $status"
         }
         lappend lines ""
     }

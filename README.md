@@ -84,8 +84,11 @@ tt_1v80_27). `make adc-ramp` records DNL 0.29 LSB and INL
 `results/adc_ramp_tt_1v80_27.txt` (2026-12-25). `make crossings` (2026-12-25,
 extracted core, nominal devices) runs the shortest bench of
 each block at eleven crossings of the specification's ranges that the corners
-do not name; `results/crossings.csv` holds every figure, and its misses (wake-up
-at sf_1v71_0, power-down current at fs_1v71_105) are on the pending list.
+do not name, and the noise bench on the schematic as well;
+`results/crossings.csv` holds every figure, and its misses (input noise at
+ff_1v89_105 with high resistors and capacitors, 20.4 nV/rtHz extracted and
+22.6 schematic, and at fs_1v71_105 on the schematic, 20.1; wake-up at
+sf_1v71_0; power-down current at fs_1v71_105) are on the pending list.
 
 The real-number model (`model/`) is fitted at each corner from block runs of the
 extracted core and agrees with the transistors' band-pass f0 within 0.35 to 1.76%
