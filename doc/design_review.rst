@@ -234,3 +234,9 @@ README, with the core drawn and extracted, unless a row says otherwise.
      - The ``notch`` bench ties LP and HP, as the specification defines the
        notch. Follows R10. Open.
      - ``notch`` bench, depth_db (stretch row).
+   * - R29
+     - At ff_1v89_105 with high R and C, Q(8) falls and input noise reaches
+       22.6 nV/rtHz (schematic) and 20.4 (extracted).
+     - Misses noise_code8 at a crossing.
+     - More Gm met it but cost selectivity at ss_1v71_0. Open.
+     - ``make crossings``: noise, both views.

@@ -365,6 +365,42 @@ signal over I0 and with the PMOS mirror delay (30 fF more on its gate node costs
    -31.8 dBc at tt, -30.6 at ss_1v71_0, -33.1 at ss_1v71_105, -22.4 at fs_1v71_0 and
    -36.9 at ff_1v89_105 (2026-12-25). Conveyor 3 still swings 0.9 to 2.1 times its bias.
 
+**noise_code8 at ff_1v89_105 with high resistors and capacitors (at most 20 nV/rtHz,
+schematic and extracted).** `make crossings` gives 22.6 nV/rtHz on the schematic and
+20.4 on the extracted core there, and 20.1 on the schematic at fs_1v71_105. With both
+passives high the leads add the most lead, so Q at code 8 falls to 0.78 (schematic) and
+1.48 (extracted, both from the `ac` bench) and the gain from vsense to bp at f0 to 1.47
+and 2.41 V/V. Conveyors 2 and 3
+still give about 60% of the output noise power. From ff_1v89_105 to this crossing
+(schematic) the gain squared falls to 0.29 of its value, but conveyor 2's noise power
+only to 0.43, so much of it reaches bp through conveyor 2's own bp copy rather than
+through the loop. The NMOS devices
+carry nearly twice 4kT gm of channel noise in this kit's models (0.9 times for
+pfet_01v8_lvt), and at a given current W and L move it by under 10% (single diodes at
+62 uA, ff, 105 C). A larger Vov in the NMOS mirror would push the PMOS x device above
+it, which keeps 6 mV at fs_1v71_0, into triode. The attempts below were run with
+`signoff sim` on the crossing configuration (nominal devices, 2026-12-25) and give the
+schematic and extracted figures at the crossing.
+1. gm_in's degeneration shortened from 2.5 to 1.8 um: 21.4 and 19.3. The degeneration is
+   light, so Gm rose only about 6%.
+2. igm from six to eight DAC units: 19.9 and 18.1, but f0 at code 15 at fs_1v71_0 fell from
+   123.6 to 120.9 MHz nominal. Not run further.
+3. gm_in's units of five replica fingers against the replica's four (Gm and current 1.25
+   times), with a copy of two units and a sink diode of two sinks: 18.1 and 16.3, and 8.9
+   to 14.4 at the five corners (extracted). f0 at code 15 at fs_1v71_0 kept 102.4 MHz at
+   3 sigma of 16 samples, but selectivity at ss_1v71_0 fell to 9.0 dB (10.1 dB as landed).
+   The AC ratio of the two tones hardly moved (12.6 and 12.7 dB). In the transient the conveyors'
+   large-signal response to the f0 tone lifts the low tone at bp 31% above its
+   small-signal level, and at 16 mV a tone the same circuit gives 10.3 dB. THD fell by up
+   to 2.2 dB. Not kept.
+
+A 500 Ohm source resistor under each loop sink (xmn2) and under its reference gave 22.4
+on the schematic. Eleven input units in place of nine, tried before attempt 3, changed
+the mismatch draw of every device after them: f0 at code 15 at fs_1v71_0 came to 94.7 MHz
+at 3 sigma, and 96.8 MHz with the two units left unconnected, so that row rests on its 16
+draws as much as on the circuit. A DC current of 10 uA forced into x1 moves f0 at code 15
+at fs_1v71_0 by about 4%, so gm_in's offset current is part of that spread.
+
 **f0_code15 (at least 100 MHz, 3 sigma), now met.** With the 0.64 pF units nominal f0(15)
 was 157 MHz at tt, 97 MHz at ss_1v71_0 and 102 MHz at ss_1v71_105. At 1.71 V the loop's PMOS source (xmp1) leaves
 saturation at code 15.
