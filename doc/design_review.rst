@@ -135,8 +135,9 @@ README, with the core drawn and extracted, unless a row says otherwise.
        the AC sweep still shows a peak, so an AC Q proves nothing.
      - Blocks loop stability.
      - Every code is kicked at every corner and the largest ring-down Q is
-       reported, withheld if any code does not decay. The core still rings
-       without decay at codes 0 to 3 at ff_1v89_105. Open.
+       reported, withheld if any code does not decay. Low codes still hold
+       an oscillation after a kick, codes 0 to 4 at ff_1v89_105 and code 0
+       at typical among them. Open.
      - ``ring`` bench: q_ring_worst (row loop_damping_codes) and
        q_ring_code0 to 15; ``ac`` bench: loop_damping at code 15.
    * - R10
@@ -240,3 +241,9 @@ README, with the core drawn and extracted, unless a row says otherwise.
      - Misses noise_code8 at a crossing.
      - More Gm met it but cost selectivity at ss_1v71_0. Open.
      - ``make crossings``: noise, both views.
+   * - R30
+     - The ``ring`` bench's windows, two periods apart, read an oscillation of
+       steady size as slow decay (1378 at tt_1v80_27, code 0).
+     - Hides codes that do not decay.
+     - Cases checked with 1.2 us transients; the row stays missed.
+     - ``ring`` bench, loop_damping_codes.

@@ -484,7 +484,7 @@ proc row_named {name} {
 
 proc section_description {} {
     return [join {
-        "Metquad is a power-gated band-pass filter macro for the on-die supply-noise monitor of a server processor, built with the 1.8 V devices of SKY130. It senses a core supply through a MIM capacitor, turns it into a current in a degenerated PMOS transconductor (`gm_in`) and filters that current in a current-mode biquad of three current-controlled conveyors (CCCII) and two grounded capacitors. A 4-bit code sets the conveyors' bias and so the centre frequency f0, while Q is set by the capacitor ratio, sqrt(C2/C3) = 2 by design. The band-pass current drives a 6-bit flash ADC (`adc6`) through its 1 kOhm termination, and the encoder `enc6` turns the comparator outputs into a registered binary code. The `pd` pin gates every bias and holds the capacitors in a known state."
+        "Metquad is a power-gated band-pass filter macro for the on-die supply-noise monitor of a server processor, built with the 1.8 V devices of SKY130. It senses a core supply through a MIM capacitor, turns it into a current in a degenerated PMOS transconductor (`gm_in`) and filters that current in a current-mode biquad of three current-controlled conveyors (CCCII) and two grounded capacitors. A 4-bit code sets the conveyors' bias and so the centre frequency f0, while Q is set by the capacitor ratio, sqrt(C2/C3) = 2 by design. The band-pass current drives a 6-bit flash ADC (`adc6`) through its 1 kOhm termination, and the encoder `enc6` turns the comparator outputs into a registered binary code. The `pd` pin gates every bias but the reference branch of the bias DAC, which keeps sinking the 10 uA at `iref`, and holds the capacitors in a known state."
         "Every figure below comes from a recorded run, and the line under each table or figure names that run and its netlist: the extracted core (the filter core `fcore` as drawn in Magic and extracted, the other blocks on their schematics), the schematic, or the real-number model."
     } \n\n]
 }
@@ -494,7 +494,7 @@ proc section_pins {} {
         {vsense input "sensed core supply, AC-coupled through the input capacitor of gm_in" vdda}
         {code[3:0] input "tuning code; the DAC sets I02 = I03 = (code + 1) units and I01 = 2 I02" vdda}
         {iref input "reference current into the bias DAC" vdda}
-        {pd input "power-down when high: every bias off, capacitors held" vdda}
+        {pd input "power-down when high: every bias off but the reference branch, which keeps sinking the 10 uA at iref; capacitors held" vdda}
         {hp output "high-pass current, into 1 kOhm to the ADC's mid-supply" vdda}
         {bp output "band-pass current, into the ADC input" vdda}
         {lp output "low-pass current, into 1 kOhm to the ADC's mid-supply" vdda}
@@ -605,6 +605,9 @@ proc section_results {runs} {
             lappend lines $compared
         }
     }
+    lappend lines "" "### Notes on rows" ""
+    lappend lines "- `pd_current` counts vdda alone. The 10 uA into `iref` keeps flowing in power-down."
+    lappend lines "- `loop_damping_codes` is missed. After a kick the low codes hold an oscillation that does not decay: code 0 at typical process (codes 0 and 1 at 1.71 V and 105 C), codes 0 to 4 at ff_1v89_105 (code 0 with high resistors and capacitors), codes 0 and 1 at ff, 1.71 V and 0 C, and codes 0 to 2 at ff, 1.89 V and 0 C. Code 0 at ss_1v71_105 loses under 4% of its swing in 5 us. These cases were seen on the extracted core with nominal devices, in transients of 1.2 us (5 us at ss_1v71_105) after the `ring` bench's own kick (development runs, 2026-12-25). On the schematic, codes 0 and 1 at ff_1v89_105 hold an oscillation the same way. The `ring` bench compares two windows two periods apart, so an oscillation that keeps its size can pass there as a slow decay with a large ring-down Q."
     global rows
     set described {}
     foreach row $rows {

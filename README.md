@@ -8,7 +8,8 @@ three-output current-mode biquad built from three current-controlled
 conveyors (CCCII) and two grounded capacitors. A 4-bit code sets the conveyor
 bias and so f0, while Q stays near sqrt(C2/C3) = 2. The band-pass current
 drives a 6-bit flash ADC through its 1 kOhm termination. One `pd` pin gates
-every bias and holds the capacitors in a known state. Each conveyor is a core
+every bias but the DAC's reference branch, which keeps sinking the 10 uA at
+`iref`, and holds the capacitors in a known state. Each conveyor is a core
 (`cccii`: translinear loop, x stage, mirror diodes) with one `zcopy` cell for
 each of its outputs; conveyor 1 is two cores at twice the bias. The filter
 core `fcore` (conveyors, C2 and C3 as nine and two MIM units, leads, hold
@@ -43,18 +44,30 @@ every row at every corner.
 | input noise at f0, code 8 | at most 20 nV/rtHz | 18.0 nV/rtHz | 19.3 nV/rtHz | ff_1v89_105 | yes |
 | THD at f0, code 8, 20 mV | at most -40 dBc | -22.1 dBc (-34.4 at best) | -22.7 dBc (-43.2 at best) | fs_1v71_0 | no |
 | wake-up, code 8 | at most 300 ns | 186 ns | 184 ns | ss_1v71_105 | yes |
-| power-down current | at most 5 uA | 4.50 uA | 4.45 uA | ff_1v89_105 | yes |
+| power-down current, vdda alone (the 10 uA into iref keeps flowing) | at most 5 uA | 4.50 uA | 4.45 uA | ff_1v89_105 | yes |
 | active power, code 15 | at most 6 mW | 4.75 mW | 4.74 mW | tt_1v80_27 | yes |
 | selectivity, typical | at least 10 dB | 15.9 dB | not run | tt_1v80_27 | yes |
 | selectivity, every corner | at least 10 dB | 10.1 dB | not run | ss_1v71_0 | yes |
 | loop damping, Q at code 15 | at most 3 | 2.75 | 1.36 | ff_1v89_105 | yes |
-| loop damping, every code | at most 3 | codes 0 to 3 do not decay | codes 0 to 3 do not decay | ff_1v89_105 | no |
+| loop damping, every code | at most 3 | low codes hold an oscillation after a kick (below) | codes 0 and 1 hold an oscillation; ring-down Q up to 16.2 elsewhere | ff_1v89_105, and others below | no |
 | model f0 against the transistors | at most 5 % | 1.76 % | not run | ss_1v71_0, code 15 (Icarus and Verilator agree) | yes |
 | encoder bench and reset test | no failure, no unknown output | 0 and 0 | | RTL in Icarus (and gates for reset) | yes |
 | encoder setup and hold slack | at least 0 ns | +0.19 ns and +0.18 ns | | routed, slow and fast libraries, 5% derate | yes |
 | encoder route violations | none | 0 | | routed | yes |
 | f0 at code 0 (stretch) | at most 20 MHz | 31.7 MHz | 39.9 MHz | tt_1v80_27 | no |
 | notch depth (stretch) | at least 30 dB | 4.8 dB | 2.6 dB | tt_1v80_27 | no |
+
+The row on loop damping at every code is missed. After a kick the low codes hold an
+oscillation that does not decay: code 0 at typical process (codes 0 and 1 at
+1.71 V and 105 C), codes 0 to 4 at ff_1v89_105 (code 0 with high resistors and
+capacitors), codes 0 and 1 at ff, 1.71 V and 0 C, and codes 0 to 2 at ff, 1.89 V
+and 0 C. Code 0 at ss_1v71_105 loses under 4% of its swing in 5 us. These cases
+were seen on the extracted core with nominal devices, in transients of 1.2 us
+(5 us at ss_1v71_105) after the `ring` bench's own kick (development runs,
+2026-12-25). On the schematic, codes 0 and 1 at ff_1v89_105 hold an oscillation
+the same way. The `ring` bench compares two windows two periods apart, so an
+oscillation that keeps its size can pass there as a slow decay with a large
+ring-down Q, as at tt_1v80_27 in run D.
 
 Run D is `signoff run signoff/metquad.toml` on 2026-12-25 (09:31 to 09:58 UTC,
 commit cf84443), with `fcore` drawn and extracted, recorded in

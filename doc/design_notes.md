@@ -258,7 +258,7 @@ and z copies are interdigitated.
   ss_1v71_0 code 15 where Q is 0.64, comes from taking conveyors 2 and 3 to answer a move
   of vret through the same admittance as a move of their y port.
 - **At ff_1v89_105 the fitted loop has negative damping at codes 0 to 4.** The band-pass
-  phase rises through the peak. The `ring` bench finds codes 0 to 3 undamped there. The
+  phase rises through the peak. The `ring` bench finds codes 0 to 4 undamped there. The
   table flags these codes (`damped` = 0) and the model holds them as damped biquads of the
   same f0 and |Q|, so model transients at those codes are not a picture of the circuit.
 - **The pinned-core deck grew to 1.8 GB.** It now saves only the currents it reads and
