@@ -10,7 +10,8 @@ now. Figures named in the last column are printed by those benches at every
 corner. Figures in rows R1 to S5 are schematic figures of the first cut (its
 sign-off run of 2026-12-24); figures in rows R9 to R22 are from run B of the
 README, with the core drawn and extracted, unless a row says otherwise. Rows
-R29 and R30 take their figures from ``make crossings`` and run D.
+R29 and R30 take their figures from ``make crossings`` and from development
+runs of the ``ring`` bench (2026-12-25).
 
 .. list-table::
    :header-rows: 1

@@ -67,7 +67,7 @@ were seen on the extracted core with nominal devices, in transients of 1.2 us
 2026-12-25). On the schematic, codes 0 and 1 at ff_1v89_105 hold an oscillation
 the same way. The `ring` bench compares two windows two periods apart, so an
 oscillation that keeps its size can pass there as a slow decay with a large
-ring-down Q, as at tt_1v80_27 in run D.
+ring-down Q, as at code 0 at tt_1v80_27.
 
 Run D is `signoff run signoff/metquad.toml` on 2026-12-25 (09:31 to 09:58 UTC,
 commit cf84443), with `fcore` drawn and extracted, recorded in
